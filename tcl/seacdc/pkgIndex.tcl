@@ -1,0 +1,5 @@
+package ifneeded seacdc 0.1 [list apply {{dir} {
+    source [file join $dir transfer.tcl]
+    source [file join $dir noise.tcl]
+    package provide seacdc 0.1
+}} $dir]
