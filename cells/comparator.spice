@@ -1,0 +1,36 @@
+.subckt comparator INP INN OUT IB VDD VSS
+
+* BIAS MIRROR
+XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ reference diode, 5 uA
+XMTA TAIL IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ tail, two 4 uA units
+XMTB TAIL IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ tail, second unit
+XM7 OUT2 IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ one unit, half the tail
+
+* INPUT PAIR
+* The pair sits in its own n-well on TAIL. Short, wide devices keep |Vgs| low, so the
+* tail keeps about 0.4 V at ss, 0 C and 1.62 V with the gates at 0.225 V.
+XM1 D1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ near weak inversion for gm and headroom
+XM2 D2 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ matches XM1
+
+* MIRROR LOAD
+* A high Vgs keeps the mirror's gm, and so its noise at the input, low. The pair's Vds
+* at ff and 85 C sets how high it can go.
+XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ long for gain, large area for flicker
+XM4 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches XM3
+
+* SECOND STAGE
+* XM6 repeats the mirror unit and XM7 carries half the tail, so XM6 runs at the mirror's
+* current density and D2 balances without an input offset at every corner.
+XM6 OUT2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same unit as XM3
+
+* OUTPUT INVERTER
+XMN OUT OUT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long to limit crossbar current at the trip point
+XMP OUT OUT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice XMN for the weaker PMOS
+
+* WIRE LOADS
+CW1 TAIL VSS 10f
+CW2 D1 VSS 5f
+CW3 D2 VSS 5f
+CW4 OUT2 VSS 5f
+CW5 OUT VSS 5f
+.ends comparator
