@@ -90,6 +90,45 @@ test noise-3.6 {unequal lists fail} -body {
     seacdc::noise::integrate {1 2 3} {1 1}
 } -returnCodes error -result {3 frequencies against 2 densities}
 
+# A white density on a 20 point a decade grid, where sampled weights alias.
+proc log_grid {low decades points} {
+    set freqs {}
+    for {set index 0} {$index <= $decades * $points} {incr index} {
+        lappend freqs [expr {$low * 10 ** (double($index) / $points)}]
+    }
+    return $freqs
+}
+
+test noise-3.7 {white density through CDS on a log grid} -body {
+    set freqs [log_grid 1.0 6 20]
+    set psd [lrepeat [llength $freqs] 1e-12]
+    seacdc::noise::integrate_cds $freqs $psd $delay
+} -match within -result [list [expr {1e-12 * (2 * (1e6 - 1.0)
+    - (sin(2 * acos(-1) * $delay * 1e6) - sin(2 * acos(-1) * $delay)) / (acos(-1) * $delay))}] 1e-6]
+
+# S = c f up to 2.5/delay, where the weight ends on a null of its cosine,
+# integrates to c F^2 + 4 c / omega^2.
+test noise-3.8 {rising density through CDS} -body {
+    set top [expr {2.5 / $delay}]
+    set freqs [lmap index {0 1 2 3 4} {expr {$top * $index / 4.0}}]
+    set psd [lmap freq $freqs {expr {1e-15 * $freq}}]
+    seacdc::noise::integrate_cds $freqs $psd $delay
+} -match within -result [list [expr {1e-15 * ((2.5 / $delay) ** 2
+    + 4 / (2 * acos(-1) * $delay) ** 2)}] 1e-9]
+
+test noise-3.9 {CDS of a linear grid agrees with sampled weights} -body {
+    lassign [seacdc::noise::read_spectrum [case white_linear.txt]] freqs densities
+    seacdc::noise::integrate_cds $freqs $densities 1e-5
+} -match within -result {4e-7 1e-9}
+
+test noise-3.10 {CDS delay that is not positive fails} -body {
+    seacdc::noise::integrate_cds {1 2 3} {1 1 1} 0
+} -returnCodes error -result {delay "0" must be a positive number}
+
+test noise-3.11 {CDS with unequal lists fails} -body {
+    seacdc::noise::integrate_cds {1 2 3} {1 1} $delay
+} -returnCodes error -result {3 frequencies against 2 densities}
+
 # SUMMARY
 test noise-4.1 {root sum of squares} {
     seacdc::noise::rss {3 4}

@@ -111,6 +111,45 @@ proc seacdc::noise::cds_weight {delay f} {
     return [expr {4.0 * sin(acos(-1) * $f * $delay) ** 2}]
 }
 
+# The weight of a double sample swings once every 1/delay, far finer than a
+# log-spaced .noise grid above a few tens of kHz. Sampling it at the grid points
+# aliases, so each interval takes the density as linear in f and the weight
+# exactly. Well below 1/delay the weight is smooth and the closed form would
+# cancel to nothing, so plain trapezoids are used there.
+proc seacdc::noise::integrate_cds {freqs psd delay} {
+    if {[llength $freqs] != [llength $psd]} {
+        error "[llength $freqs] frequencies against [llength $psd] densities"
+    }
+    if {[llength $freqs] < 2} {
+        error "[llength $freqs] points, at least 2 are needed"
+    }
+    if {![is_number $delay] || $delay <= 0} {
+        error "delay \"$delay\" must be a positive number"
+    }
+    numbers $freqs frequency
+    numbers $psd density
+
+    set omega [expr {2 * acos(-1) * $delay}]
+    set total 0.0
+    foreach low [lrange $freqs 0 end-1] high [lrange $freqs 1 end] \
+            left [lrange $psd 0 end-1] right [lrange $psd 1 end] {
+        set width [expr {$high - $low}]
+        if {$width <= 0} {
+            error "frequency $high does not increase"
+        }
+        if {$omega * $high < 0.01} {
+            set total [expr {$total + 0.5 * $width
+                * ($left * [cds_weight $delay $low] + $right * [cds_weight $delay $high])}]
+            continue
+        }
+        set slope [expr {($right - $left) / $width}]
+        set cosine [expr {($right * sin($omega * $high) - $left * sin($omega * $low)) / $omega
+                          + $slope * (cos($omega * $high) - cos($omega * $low)) / $omega ** 2}]
+        set total [expr {$total + ($left + $right) * $width - 2 * $cosine}]
+    }
+    return $total
+}
+
 # SUMMARY
 proc seacdc::noise::rss {values} {
     if {[llength $values] == 0} {
