@@ -17,9 +17,9 @@ let good = 1
 let power = 0
 let index = 0
 foreach pressure 100 130
-  alterparam pkpa = $pressure
-  reset
-  tran 20n 116u
+  let sensor = 5.19p + 55f*$pressure
+  alter csensor = $&sensor
+  tran 1u 116u
   rusage time
 
   * code bits on the first DONE, a clear logic level each

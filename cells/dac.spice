@@ -1,0 +1,158 @@
+* UNIT ARRAYS
+* A unit is a 2 x 2 um MIM capacitor (8 fF), the smallest the kit's generator draws.
+* Each level repeats the one below, so every unit stays its own instance.
+.subckt dac_u1 T B
+XC T B sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends dac_u1
+.subckt dac_u2 T B
+X0 T B dac_u1
+X1 T B dac_u1
+.ends dac_u2
+.subckt dac_u4 T B
+X0 T B dac_u2
+X1 T B dac_u2
+.ends dac_u4
+.subckt dac_u8 T B
+X0 T B dac_u4
+X1 T B dac_u4
+.ends dac_u8
+.subckt dac_u16 T B
+X0 T B dac_u8
+X1 T B dac_u8
+.ends dac_u16
+.subckt dac_u32 T B
+X0 T B dac_u16
+X1 T B dac_u16
+.ends dac_u32
+.subckt dac_u64 T B
+X0 T B dac_u32
+X1 T B dac_u32
+.ends dac_u64
+.subckt dac_u128 T B
+X0 T B dac_u64
+X1 T B dac_u64
+.ends dac_u128
+
+* GROUP SWITCH
+* Three-way bottom-plate switch of one binary group. VX passes through a transmission
+* gate and VREF through a PMOS, both with their n-well on VREF, sized at ss, 0 C, 1.62 V.
+* The trial bit selects VREF or ground while CONV is high.
+.subckt dac_switch BOT B VX VREF VXON VXON_B CONV CONV_B VDD VSS wn=0.42 wp=0.42 wg=0.42
+XVN BOT VXON VX VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*wn+0.58} pd={2*wn+0.58}
+XVP BOT VXON_B VX VREF sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*wp+0.58} pd={2*wp+0.58}
+XRP BOT RG VREF VREF sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*wp+0.58} pd={2*wp+0.58}
+XGN BOT GG VSS VSS sky130_fd_pr__nfet_01v8 w={wg} l=0.15 as={0.29*wg} ad={0.29*wg} ps={2*wg+0.58} pd={2*wg+0.58}
+
+* gate logic
+XIBN BB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XIBP BB B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XRN1 RG CONV RN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND(CONV, BB) drives the VREF PMOS
+XRN2 RN BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XRP1 RG CONV VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XRP2 RG BB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XGP1 GP CONV_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR(CONV_B, BB) drives the ground NMOS
+XGP2 GG BB GP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XGN1 GG CONV_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XGN2 GG BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+CW1 BOT VSS 5f
+.ends dac_switch
+
+.subckt dac VX VREF VCMC TOP SAMPLE B7 B6 B5 B4 B3 B2 B1 B0 VDD VSS
+
+* SWITCHED HALF
+XG7 TOP BOT7 dac_u128
+XG6 TOP BOT6 dac_u64
+XG5 TOP BOT5 dac_u32
+XG4 TOP BOT4 dac_u16
+XG3 TOP BOT3 dac_u8
+XG2 TOP BOT2 dac_u4
+XG1 TOP BOT1 dac_u2
+XG0 TOP BOT0 dac_u1
+
+* FIXED HALF
+* 256 units and the dummy of the switched half take VX, then VREF for the whole conversion.
+XF0 TOP BOTF dac_u128
+XF1 TOP BOTF dac_u128
+XFD TOP BOTF dac_u1
+
+* HALF UNIT
+* Two units in series sample ground and go to VREF, which adds half a code. The middle
+* node is grounded while sampling so that it starts every frame without stored charge.
+XH0 TOP MID dac_u1
+XH1 MID BOTH dac_u1
+XMR MID VXON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum size, sees only 8 fF
+XHN BOTH CONV_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XHP BOTH CONV_B VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* TOP SWITCH
+* Top-plate sampling to VCMC at a fixed level, so its injection is a constant offset of
+* about 0.1 mV at this size.
+XTS TOP TOPON VCMC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ about 3 kohm at ss into 4.1 pF
+
+* BOTTOM SWITCHES
+* Widths follow the weight so every group settles with about the same time constant,
+* under 10 ns at ss into its own capacitance.
+XS7 BOT7 B7 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=2 wp=8 wg=2
+XS6 BOT6 B6 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=1 wp=4 wg=1
+XS5 BOT5 B5 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=0.5 wp=2 wg=0.5
+XS4 BOT4 B4 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=0.42 wp=1 wg=0.42
+XS3 BOT3 B3 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=0.42 wp=0.5 wg=0.42
+XS2 BOT2 B2 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=0.42 wp=0.42 wg=0.42
+XS1 BOT1 B1 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=0.42 wp=0.42 wg=0.42
+XS0 BOT0 B0 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=0.42 wp=0.42 wg=0.42
+
+* fixed half, VX or VREF
+XFVN BOTF VXON VX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2.06 pF, twice the MSB group
+XFVP BOTF VXON_B VX VREF sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XFRP BOTF CONV_B VREF VREF sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+
+* PHASE LOGIC
+* SAMPLE falling opens the top switch at once (TOPON), the VX switches one delay later
+* (VXON) and closes VREF and ground two delays later (CONV). On the rising edge CONV
+* falls at once and VXON rises one delay later, so no bottom plate is ever tied to two
+* sources.
+XA1N SB SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XA1P SB SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XA2N TOPON SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XA2P TOPON SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* delay taps, long-channel inverters of about 5 ns each
+XD1N D1B TOPON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XD1P D1B TOPON VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XD2N D1 D1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XD2P D1 D1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XD3N D2B D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XD3P D2B D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XD4N D2 D2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XD4P D2 D2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+CD1 D1B VSS 5f
+CD2 D1 VSS 5f
+CD3 D2B VSS 5f
+CD4 D2 VSS 5f
+
+* VXON from D1, buffered for eight transmission gates
+XV1N VXB D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XV1P VXB D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XV2N VXON VXB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XV2P VXON VXB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XV3N VXON_B VXON VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XV3P VXON_B VXON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* CONV = NOR(TOPON, D2), and its complement
+XC1P CP TOPON VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XC2P CONV D2 CP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XC1N CONV TOPON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XC2N CONV D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XC3N CONV_B CONV VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XC3P CONV_B CONV VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* WIRE LOADS
+CW1 TOP VSS 50f
+CW2 VXON VSS 20f
+CW3 VXON_B VSS 20f
+CW4 CONV VSS 20f
+CW5 CONV_B VSS 20f
+CW6 BOTF VSS 10f
+CW7 MID VSS 2f
+.ends dac
