@@ -10,7 +10,7 @@ CORNER ?= tt
 CTRL_V := build/ctrl/ctrl.v
 CTRL_SPICE := build/ctrl/ctrl.spice
 
-.PHONY: all views ctrl convert test tcltest signoff logic clean
+.PHONY: all views ctrl convert test tcltest signoff logic review-phi1d clean
 
 all: views convert
 
@@ -27,8 +27,9 @@ $(CTRL_SPICE): $(CTRL_V) syn/netlist_spice.tcl
 
 # Bench sensor at 100 and 130 kPa, whole circuit on transistors
 convert: views
-	$(SIGNOFF) sim signoff/seacdc.toml convert --corner $(CORNER) | tee build/convert.$(CORNER).txt
-	@grep -E '^convert .*code_100=' build/convert.$(CORNER).txt >/dev/null
+	$(SIGNOFF) sim signoff/seacdc.toml convert --corner $(CORNER) --samples 0 > build/convert.$(CORNER).txt
+	@grep -q -E '^convert .*code_130=' build/convert.$(CORNER).txt || { cat build/convert.$(CORNER).txt; exit 1; }
+	@grep -o -E 'code_1[03]0(_again)?=[0-9]+' build/convert.$(CORNER).txt | sed -e 's/code_/bench sensor at /' -e 's/_again/ again/' -e 's/=/ kPa: code /'
 
 tcltest: views
 	tclsh tests/all.tcl
@@ -43,6 +44,10 @@ signoff: views
 	done; exit $$status
 
 test: views tcltest signoff
+
+# PHI1D switches at twice their width, at ss and ff
+review-phi1d:
+	set -o pipefail; tclsh benches/review/phi1d_width.tcl build/review/phi1d_width | tee build/review-phi1d.txt
 
 clean:
 	rm -rf build

@@ -1,20 +1,22 @@
-* Whole-circuit fixture: supplies ramp together, then RST_N, then conversions.
 * Clock rises at 10, 14, 18, 22 us, so the first r1 after the 21 us release is at 22 us.
-.param pkpa = 100
+* Frame k starts at 22 + 64 (k - 1) us and its code is on CODE from r8 of frame k + 1.
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vvref vref_source 0 pwl(0 0 10u {vref})
 rvref vref_source vref 10
-vclk clk_source 0 pulse(0 {vdd} 10u 2n 2n 1.998u 4u)
+* The clock's 2 ns edges are drawn in four straight pieces. Their breakpoints hold the
+* time step near 50 ps while the flops switch, because with longer steps a counter flop
+* can take its own next state in the same edge and the frame loses a count.
+vclk clk_source 0 pwl(0 0 0.5n {0.25*vdd} 1n {0.5*vdd} 1.5n {0.75*vdd} 2n {vdd}
++ 2u {vdd} 2.0005u {0.75*vdd} 2.001u {0.5*vdd} 2.0015u {0.25*vdd} 2.002u 0 4u 0) td=10u r=0
 rclk clk_source clk 200
 vreset reset_source 0 pwl(0 0 21u 0 21.002u {vdd})
 rreset reset_source rst_n 200
 
-* sensor and pads
-csensor exc sense {5.19p + 55f*pkpa}
+* PADS
 cexcpad exc 0 2p
 csensepad sense 0 2p
 
-* output loads
+* OUTPUT LOADS
 cl7 code7 0 20f
 cl6 code6 0 20f
 cl5 code5 0 20f
@@ -24,5 +26,10 @@ cl2 code2 0 20f
 cl1 code1 0 20f
 cl0 code0 0 20f
 cldone done 0 20f
+
+* PRESSURE STEPS
+* A step of the sensor is a capacitor joined to SENSE by a bench switch early in PHI1,
+* 0.5 us after r1, so the reset loop has settled it long before V1 is taken.
+.model sensorstep sw vt={vdd/2} vh=0.1 ron=1 roff=1e12
 
 xdut vdd 0 vref exc sense clk rst_n code7 code6 code5 code4 code3 code2 code1 code0 done seacdc

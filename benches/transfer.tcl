@@ -1,5 +1,6 @@
-# Whole circuit on transistors at 11 pressures, 100 to 130 kPa in 3 kPa steps.
-# Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set; prints name = value lines.
+# Whole circuit on transistors at 11 pressures, 100 to 130 kPa in 3 kPa steps, one
+# pressure a frame in one run. Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+# SIGNOFF_DIR set.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root tcl]
@@ -14,62 +15,138 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
 set folder $::env(SIGNOFF_DIR)
 set pressures {100 103 106 109 112 115 118 121 124 127 130}
 set bits {code7 code6 code5 code4 code3 code2 code1 code0}
+set frame_us 64
 
-proc deck_text {pressure} {
-    global root bits
-    set lines [list "* transfer at $pressure kPa"]
+# Frame k starts at r1 = 22 + 64 (k - 1) us, and its code is read at r8 of frame k + 1
+# plus 1.5 us, while DONE is high.
+proc frame_start {index} {
+    return [expr {22 + $::frame_us * $index}]
+}
+proc reading_time {index} {
+    return [expr {[frame_start $index] + $::frame_us + 29.5}]
+}
+
+# KIT CELLS
+# The command bench gets only the listed cells, so the kit cells that the synthesised
+# netlist uses are copied from the kit's SPICE library into the run folder.
+proc kit_cells {netlist target} {
+    set channel [open $netlist]
+    set used {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^X\S*\s.*\s(sky130_fd_sc_hd__\S+)\s*$} $line -> cell]} {
+            dict set used $cell 1
+        }
+    }
+    close $channel
+    if {[dict size $used] == 0} {
+        error "no kit cells in $netlist"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set channel [open $library]
+    set copy {}
+    set keep 0
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> cell]} {
+            set keep [dict exists $used $cell]
+            if {$keep} {
+                dict unset used $cell
+            }
+        }
+        if {$keep} {
+            lappend copy $line
+        }
+        if {[string match .ends* $line]} {
+            set keep 0
+        }
+    }
+    close $channel
+    if {[dict size $used] > 0} {
+        error "not in the kit library: [dict keys $used]"
+    }
+    set channel [open $target w]
+    puts $channel [join $copy \n]
+    close $channel
+}
+
+# DECK
+proc deck_text {} {
+    global root bits pressures
+    set lines [list "* seacdc transfer, one pressure a frame"]
     lappend lines ".include \"$::env(SIGNOFF_HEADER)\""
     lappend lines ".include \"$::env(SIGNOFF_NETLIST)\""
-    lappend lines ".include \"$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\""
+    lappend lines ".include \"[file join $::env(SIGNOFF_DIR) kit_cells.spice]\""
     foreach file {cells/cvc.spice cells/sca.spice build/ctrl/ctrl.spice cells/seacdc.spice benches/fixture.sp} {
-        lappend lines ".include \"[file join $root $file]\""
+        set path [file join $root $file]
+        if {![file exists $path]} {
+            error "missing $path"
+        }
+        lappend lines ".include \"$path\""
     }
-    lappend lines ".param pkpa = $pressure"
+
+    # sensor at the first pressure, then one 3 kPa step joined at each later frame
+    set first [lindex $pressures 0]
+    lappend lines "csensor exc sense \{5.19p + 55f*$first\}"
+    for {set index 1} {$index < [llength $pressures]} {incr index} {
+        set step [expr {[lindex $pressures $index] - [lindex $pressures [expr {$index - 1}]]}]
+        set on [expr {[frame_start $index] + 0.5}]
+        lappend lines "cstep$index exc step$index \{55f*$step\}"
+        lappend lines "sstep$index step$index sense stepon$index 0 sensorstep"
+        lappend lines "vstepon$index stepon$index 0 pwl(0 0 ${on}u 0 [expr {$on + 0.002}]u \{vdd\})"
+    }
+
+    set last [reading_time [expr {[llength $pressures] - 1}]]
     lappend lines ".control" "set num_threads=1"
     lappend lines "save v(vdd) v(done) [join [lmap bit $bits {string cat v( $bit )}]]"
-    lappend lines "tran 20n 116u"
-    lappend lines "meas tran level_vdd find v(vdd) at=115.5u"
-    lappend lines "meas tran level_done find v(done) at=115.5u"
-    foreach bit $bits {
-        lappend lines "meas tran level_$bit find v($bit) at=115.5u"
+    lappend lines "tran 1u [expr {$last + 0.5}]u"
+    lappend lines "rusage time"
+    for {set index 0} {$index < [llength $pressures]} {incr index} {
+        set at [reading_time $index]u
+        lappend lines "meas tran level_${index}_vdd find v(vdd) at=$at"
+        lappend lines "meas tran level_${index}_done find v(done) at=$at"
+        foreach bit $bits {
+            lappend lines "meas tran level_${index}_$bit find v($bit) at=$at"
+        }
     }
-    lappend lines "rusage time" ".endc" ".end"
+    lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
 
-# Each run's log gives one code, read back through the transfer record.
-proc run_point {pressure} {
-    global folder bits
-    set deck [file join $folder transfer_$pressure.sp]
-    set log [file join $folder transfer_$pressure.log]
-    set channel [open $deck w]
-    puts -nonewline $channel [deck_text $pressure]
-    close $channel
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed at $pressure kPa: $message (see $log)"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^\s*(Error|ERROR|error:).*$} $text line]} {
-        error "ngspice at $pressure kPa: $line"
-    }
-    foreach name [list vdd done {*}$bits] {
-        if {![regexp -line "^level_$name\\s*=\\s*(\\S+)" $text -> value($name)]} {
-            error "no level_$name in $log"
-        }
-    }
-    if {$value(done) < 0.7 * $value(vdd)} {
-        error "DONE is not high at 115.5 us at $pressure kPa"
-    }
-    return [seacdc::transfer::code_from_bits [lmap bit $bits {set value($bit)}] $value(vdd)]
+# RUN
+kit_cells [file join $root build ctrl ctrl.spice] [file join $folder kit_cells.spice]
+set deck [file join $folder transfer.sp]
+set log [file join $folder transfer.log]
+set channel [open $deck w]
+puts -nonewline $channel [deck_text]
+close $channel
+if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    puts stderr "transfer: ngspice failed: $message (see $log)"
+    exit 1
+}
+set channel [open $log]
+set text [read $channel]
+close $channel
+if {[regexp -line {^\s*(Error|ERROR|error:).*$} $text line]} {
+    puts stderr "transfer: $line"
+    exit 1
 }
 
+# CODES
 set record [file join $folder transfer.txt]
 set channel [open $record w]
 puts $channel "# pressure_kpa code"
-foreach pressure $pressures {
-    set code [run_point $pressure]
+for {set index 0} {$index < [llength $pressures]} {incr index} {
+    foreach name [list vdd done {*}$bits] {
+        if {![regexp -line "^level_${index}_$name\\s*=\\s*(\\S+)" $text -> value($name)]} {
+            puts stderr "transfer: no level_${index}_$name in $log"
+            exit 1
+        }
+    }
+    set pressure [lindex $pressures $index]
+    if {$value(done) < 0.7 * $value(vdd)} {
+        puts stderr "transfer: DONE is low when the $pressure kPa code is read"
+        exit 1
+    }
+    set code [seacdc::transfer::code_from_bits [lmap bit $bits {set value($bit)}] $value(vdd)]
     puts $channel "$pressure $code"
     puts "code_$pressure = $code"
 }
