@@ -47,7 +47,7 @@ xpopa platea 0 vxa vref sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.
 cw1a suma 0 20f
 cw2a vxa 0 20f
 cw3a platea 0 20f
-xdac vxa 0 sky130_fd_pr__cap_mim_m3_1 w=45.11 l=45.11
+xdac vxa 0 sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5 $ 4.9 pF, the dac cell at VX
 rfa vxa vxfa 1e9
 cfa vxfa 0 1
 esa vsa 0 vol='v(vcm) + 100*(v(vxfa) - 0.9)'
