@@ -8,6 +8,7 @@ seacdc convert: whole circuit at 100, 130 and 100 kPa in consecutive frames
 .include build/ctrl/ctrl.spice
 .include cells/seacdc.spice
 .include benches/fixture.sp
+.include benches/clock.sp
 
 * SENSOR
 * 100 kPa, with 30 kPa more in the second frame only

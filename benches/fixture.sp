@@ -1,13 +1,8 @@
-* Clock rises at 10, 14, 18, 22 us, so the first r1 after the 21 us release is at 22 us.
+* The clock (benches/clock.sp) rises at 10, 14, 18, 22 us, so the first r1 after the 21 us release is at 22 us.
 * Frame k starts at 22 + 64 (k - 1) us and its code is on CODE from r8 of frame k + 1.
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vvref vref_source 0 pwl(0 0 10u {vref})
 rvref vref_source vref 10
-* The clock's 2 ns edges are drawn in four straight pieces. Their breakpoints hold the
-* time step near 50 ps while the flops switch, because with longer steps a counter flop
-* can take its own next state in the same edge and the frame loses a count.
-vclk clk_source 0 pwl(0 0 0.5n {0.25*vdd} 1n {0.5*vdd} 1.5n {0.75*vdd} 2n {vdd}
-+ 2u {vdd} 2.0005u {0.75*vdd} 2.001u {0.5*vdd} 2.0015u {0.25*vdd} 2.002u 0 4u 0) td=10u r=0
 rclk clk_source clk 200
 vreset reset_source 0 pwl(0 0 21u 0 21.002u {vdd})
 rreset reset_source rst_n 200

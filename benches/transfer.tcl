@@ -75,7 +75,7 @@ proc deck_text {} {
     lappend lines ".include \"$::env(SIGNOFF_HEADER)\""
     lappend lines ".include \"$::env(SIGNOFF_NETLIST)\""
     lappend lines ".include \"[file join $::env(SIGNOFF_DIR) kit_cells.spice]\""
-    foreach file {cells/cvc.spice cells/sca.spice build/ctrl/ctrl.spice cells/seacdc.spice benches/fixture.sp} {
+    foreach file {cells/cvc.spice cells/sca.spice build/ctrl/ctrl.spice cells/seacdc.spice benches/fixture.sp benches/clock.sp} {
         set path [file join $root $file]
         if {![file exists $path]} {
             error "missing $path"
