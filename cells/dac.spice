@@ -2,7 +2,7 @@
 * A unit is a 2 x 2 um MIM capacitor (8 fF), the smallest the kit's generator draws.
 * Each level repeats the one below, so every unit stays its own instance.
 .subckt dac_u1 T B
-XC T B sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC T B sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit
 .ends dac_u1
 .subckt dac_u2 T B
 X0 T B dac_u1
@@ -38,22 +38,22 @@ X1 T B dac_u64
 * gate and VREF through a PMOS, both with their n-well on VREF, sized at ss, 0 C, 1.62 V.
 * The trial bit selects VREF or ground while CONV is high.
 .subckt dac_switch BOT B VX VREF VXON VXON_B CONV CONV_B VDD VSS wn=0.42 wp=0.42 wg=0.42
-XVN BOT VXON VX VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*wn+0.58} pd={2*wn+0.58}
-XVP BOT VXON_B VX VREF sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*wp+0.58} pd={2*wp+0.58}
-XRP BOT RG VREF VREF sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*wp+0.58} pd={2*wp+0.58}
-XGN BOT GG VSS VSS sky130_fd_pr__nfet_01v8 w={wg} l=0.15 as={0.29*wg} ad={0.29*wg} ps={2*wg+0.58} pd={2*wg+0.58}
+XVN BOT VXON VX VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*wn+0.58} pd={2*wn+0.58} $ NMOS half of the VX gate, width set per group
+XVP BOT VXON_B VX VREF sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*wp+0.58} pd={2*wp+0.58} $ PMOS half, well on VREF, conducts at the top of VX
+XRP BOT RG VREF VREF sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*wp+0.58} pd={2*wp+0.58} $ VREF switch, well on VREF, width set per group
+XGN BOT GG VSS VSS sky130_fd_pr__nfet_01v8 w={wg} l=0.15 as={0.29*wg} ad={0.29*wg} ps={2*wg+0.58} pd={2*wg+0.58} $ ground switch, width set per group
 
 * gate logic
-XIBN BB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIBP BB B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XIBN BB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+XIBP BB B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum inverter
 XRN1 RG CONV RN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND(CONV, BB) drives the VREF PMOS
-XRN2 RN BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XRP1 RG CONV VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XRP2 RG BB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XRN2 RN BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND pull-down, doubled for the series pair
+XRP1 RG CONV VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND pull-up
+XRP2 RG BB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND pull-up
 XGP1 GP CONV_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR(CONV_B, BB) drives the ground NMOS
-XGP2 GG BB GP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XGN1 GG CONV_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XGN2 GG BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XGP2 GG BB GP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR pull-up, twice the inverter PMOS for the series pair
+XGN1 GG CONV_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR pull-down, minimum
+XGN2 GG BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR pull-down, minimum
 
 CW1 BOT VSS 5f
 .ends dac_switch
@@ -82,8 +82,8 @@ XFD TOP BOTF dac_u1
 XH0 TOP MID dac_u1
 XH1 MID BOTH dac_u1
 XMR MID VXON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum size, sees only 8 fF
-XHN BOTH CONV_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XHP BOTH CONV_B VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XHN BOTH CONV_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ sees only the half unit
+XHP BOTH CONV_B VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ sees only the half unit
 
 * TOP SWITCH
 * Top-plate sampling to VCMC at a fixed level, so its injection is a constant offset of
@@ -104,48 +104,48 @@ XS0 BOT0 B0 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=0.42 wp=0.42 w
 
 * fixed half, VX or VREF
 XFVN BOTF VXON VX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2.06 pF, twice the MSB group
-XFVP BOTF VXON_B VX VREF sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XFRP BOTF CONV_B VREF VREF sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XFVP BOTF VXON_B VX VREF sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ PMOS half, four times XFVN
+XFRP BOTF CONV_B VREF VREF sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ VREF switch of the fixed half, 2.06 pF
 
 * PHASE LOGIC
 * SAMPLE falling opens the top switch at once (TOPON), the VX switches one delay later
 * (VXON) and closes VREF and ground two delays later (CONV). On the rising edge CONV
 * falls at once and VXON rises one delay later, so no bottom plate is ever tied to two
 * sources.
-XA1N SB SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XA1P SB SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XA2N TOPON SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XA2P TOPON SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XA1N SB SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter, SAMPLE buffer
+XA1P SB SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum inverter, SAMPLE buffer
+XA2N TOPON SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter, drives one top switch
+XA2P TOPON SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum inverter, drives one top switch
 
 * delay taps, long-channel inverters of about 5 ns each
-XD1N D1B TOPON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XD1P D1B TOPON VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XD2N D1 D1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XD2P D1 D1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XD3N D2B D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XD3P D2B D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XD4N D2 D2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XD4P D2 D2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XD1N D1B TOPON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long channel, about 5 ns a stage
+XD1P D1B TOPON VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ long channel, about 5 ns a stage
+XD2N D1 D1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long channel delay
+XD2P D1 D1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ long channel delay
+XD3N D2B D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long channel delay
+XD3P D2B D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ long channel delay
+XD4N D2 D2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long channel delay
+XD4P D2 D2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ long channel delay
 CD1 D1B VSS 5f
 CD2 D1 VSS 5f
 CD3 D2B VSS 5f
 CD4 D2 VSS 5f
 
 * VXON from D1, buffered for eight transmission gates
-XV1N VXB D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XV1P VXB D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XV2N VXON VXB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XV2P VXON VXB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XV3N VXON_B VXON VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XV3P VXON_B VXON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XV1N VXB D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ buffer stage
+XV1P VXB D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ buffer stage
+XV2N VXON VXB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives nine VX gates and 20 fF of wire
+XV2P VXON VXB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives nine VX gates and 20 fF of wire
+XV3N VXON_B VXON VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives nine VX gates and 20 fF of wire
+XV3P VXON_B VXON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives nine VX gates and 20 fF of wire
 
 * CONV = NOR(TOPON, D2), and its complement
-XC1P CP TOPON VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XC2P CONV D2 CP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XC1N CONV TOPON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XC2N CONV D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XC3N CONV_B CONV VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XC3P CONV_B CONV VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XC1P CP TOPON VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR pull-up, twice the inverter PMOS for the series pair
+XC2P CONV D2 CP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR pull-up, twice the inverter PMOS for the series pair
+XC1N CONV TOPON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR pull-down, minimum
+XC2N CONV D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR pull-down, minimum
+XC3N CONV_B CONV VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives ten switch gates and 20 fF of wire
+XC3P CONV_B CONV VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives ten switch gates and 20 fF of wire
 
 * WIRE LOADS
 CW1 TOP VSS 50f

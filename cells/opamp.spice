@@ -7,14 +7,14 @@ XM7 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2 as=27.84 ad=27.84 ps=192.58 
 
 * INPUT PAIR
 XM1 D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=120 l=2 as=34.8 ad=34.8 ps=240.58 pd=240.58 $ weak inversion, wide for gm and flicker
-XM2 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=120 l=2 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XM2 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=120 l=2 as=34.8 ad=34.8 ps=240.58 pd=240.58 $ matches XM1
 
 * MIRROR LOAD
 * Long and in strong inversion, so its gm is about a third of the pair's and it adds
 * little thermal noise. Its Vdsat is 0.32 V at ff and 85 C against 0.59 V at D2, so
 * it must not be made longer or narrower without losing first-stage gain there.
-XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XM4 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ gm about a third of the pair, see note
+XM4 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ matches XM3
 
 * SECOND STAGE
 XM6 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=51 l=1.5 as=14.79 ad=14.79 ps=102.58 pd=102.58 $ narrow enough to hold D2 above the mirror's Vdsat
@@ -23,7 +23,7 @@ XM6 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=51 l=1.5 as=14.79 ad=14.79 ps=102.5
 * Rz is 6.1 kohm, about 3.4 times 1/gm6, which puts the zero in the left half-plane
 * near 2.5 MHz. A larger Rz buys margin but lets the second stage's noise current
 * develop across it above crossover, where the unity-gain loops integrate it.
-XRZ D2 Z VSS sky130_fd_pr__res_high_po w=0.69 l=13
+XRZ D2 Z VSS sky130_fd_pr__res_high_po w=0.69 l=13 $ 6.1 kohm, 3.4/gm6, tracks the bias resistor
 XCC Z OUT sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6 $ 15 pF, sets the sampled thermal noise
 
 * OUTPUT FILTER
