@@ -29,7 +29,7 @@ $(CTRL_SPICE): $(CTRL_V) syn/netlist_spice.tcl
 convert: views
 	$(SIGNOFF) sim signoff/seacdc.toml convert --corner $(CORNER) --samples 0 > build/convert.$(CORNER).txt
 	@grep -q -E '^convert .*code_130=' build/convert.$(CORNER).txt || { cat build/convert.$(CORNER).txt; exit 1; }
-	@grep -o -E 'code_1[03]0(_again)?=[0-9]+' build/convert.$(CORNER).txt | sed -e 's/code_/bench sensor at /' -e 's/_again/ again/' -e 's/=/ kPa: code /'
+	@grep -o -E 'code_1[03]0(_again)?=[0-9]+' build/convert.$(CORNER).txt | sed -E -e 's/code_([0-9]+)_again=/bench sensor at \1 kPa again: code /' -e 's/code_([0-9]+)=/bench sensor at \1 kPa: code /'
 
 tcltest: views
 	tclsh tests/all.tcl

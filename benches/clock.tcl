@@ -1,6 +1,8 @@
 # Writes benches/clock.sp, the bench clock as one PWL list with every corner written out.
-# ngspice sets a breakpoint at each corner of such a list, which holds the time step near
-# 50 ps while the flops switch. A repeated PULSE or PWL source missed some of its corners.
+# ngspice sets a breakpoint at each corner of such a list. The corners are 0.1 ns apart
+# from 0.8 to 1.6 ns into each edge, where the clock buffer and the flops switch, which
+# holds the time step under about 40 ps there. A repeated PULSE or PWL source missed
+# some of its corners, and 0.5 ns corners let one step span a flop's hold window.
 # Usage: tclsh benches/clock.tcl ?output?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -10,16 +12,16 @@ set start_us 10.0
 set period_us 4.0
 set edge_ns 2.0
 set end_us 800.0
-set pieces 4
+# corners as fractions of the edge
+set fractions {0 0.25 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 1}
 
 set points [list 0 0]
 for {set edge_start $start_us} {$edge_start < $end_us} {set edge_start [expr {$edge_start + $period_us}]} {
     foreach {from to begin} [list 0 1 $edge_start 1 0 [expr {$edge_start + $period_us / 2}]] {
-        for {set piece 0} {$piece <= $pieces} {incr piece} {
-            set fraction [expr {double($piece) / $pieces}]
+        foreach fraction $fractions {
             set level [expr {$from + ($to - $from) * $fraction}]
             set time [expr {$begin + $edge_ns * 1e-3 * $fraction}]
-            lappend points [format %.4fu $time] [format "{%.2f*vdd}" $level]
+            lappend points [format %.4fu $time] [format "{%.3f*vdd}" $level]
         }
     }
 }

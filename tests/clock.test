@@ -28,12 +28,20 @@ test clock-1.1 {committed clock matches its generator} -body {
 } -result 1
 
 test clock-1.2 {first rising edge starts at 10 us and ends 2 ns later} -body {
-    lrange [corner_times [file join $root benches clock.sp]] 0 4
-} -result {10.0000 10.0005 10.0010 10.0015 10.0020}
+    lrange [corner_times [file join $root benches clock.sp]] 0 11
+} -result {10.0000 10.0005 10.0008 10.0009 10.0010 10.0011 10.0012 10.0013 10.0014 10.0015 10.0016 10.0020}
 
 test clock-1.3 {falling edge at half period, next rising edge one period on} -body {
-    lrange [corner_times [file join $root benches clock.sp]] 5 10
-} -result {12.0000 12.0005 12.0010 12.0015 12.0020 14.0000}
+    list {*}[lrange [corner_times [file join $root benches clock.sp]] 12 13] \
+        [lindex [corner_times [file join $root benches clock.sp]] 23] \
+        [lindex [corner_times [file join $root benches clock.sp]] 24]
+} -result {12.0000 12.0005 12.0020 14.0000}
+
+test clock-1.5 {levels rise from 0 to vdd and fall back} -body {
+    set text [read_file [file join $root benches clock.sp]]
+    set levels [regexp -all -inline {\{[0-9.]+\*vdd\}} $text]
+    list [lindex $levels 0] [lindex $levels 4] [lindex $levels 11] [lindex $levels 12] [lindex $levels 23]
+} -result {{{0.000*vdd}} {{0.500*vdd}} {{1.000*vdd}} {{1.000*vdd}} {{0.000*vdd}}}
 
 test clock-1.4 {corners strictly increasing and reaching 800 us} -body {
     set times [corner_times [file join $root benches clock.sp]]
