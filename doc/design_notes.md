@@ -36,6 +36,8 @@ These were found and fixed in turn:
 - With corners 0.5 ns apart, one 0.26 ns step could still span the clock buffer's edge and the flops' capture, and a trial flop then missed its new value (248 instead of 241 at 130 kPa in the convert at tt). The corners are now 0.1 ns apart from 0.8 to 1.6 ns into each edge, where the clock buffer and the flops switch.
 - In mismatch sample 3 of the transfer at tt, the held trial flop B4 flipped at 158 us, 0.1 us after the clock edge, within one 35 ns step in which its D input followed a falling CMP. Its master latch took D although its input gate was off. A charge tolerance of 1e-16 C did not change that step. Gear integration and reltol=1e-4 both held the flop, but in a whole CI run Gear kept a trial bit after a negative residue in four runs (176 instead of 173 at 121 kPa, 248 instead of 241 at 130 kPa), so it was dropped. Every simulation now uses reltol=1e-4 with the trapezoidal rule ([spice] options in signoff/seacdc.toml), which held the flop in the case above at about 70% more analysis time.
 
+The whole CI run with these settings still showed wrong trial-flop states in three runs: 88 for 83 at 109 kPa in the transfer at ss, 24, 96 and 224 at 100, 109 and 127 kPa in transfer mismatch sample 2, and 248 for 241 at 130 kPa in convert mismatch sample 3. Each has the same signature as the 248 case above, a trial bit kept after a negative residue. The two transfer rows stay in signoff/pending. We have not yet shown whether this is a hold race in the transistor-level netlist, where each trial flop's D input is decoded from the cycle counter that changes on the same edge, or a failure of the solver. The flow's hold analysis and a transient of one trial flop with its decode at the kit's cell level are the next runs.
+
 The benches check what they can see of this. convert and transfer require DONE high at every reading and low everywhere else in convert, and each reading must be a clear logic level, so a lost count fails the run. A flipped trial bit shows only as a wrong code.
 
 ### Wrong DAC unit in the amplify-loop bench
@@ -46,12 +48,27 @@ The logic dominates the cost of every whole-circuit run. The synthesised ctrl ne
 
 A run therefore covers several frames in one ngspice process instead of one process a pressure. The convert bench converts 100, 130 and 100 kPa in consecutive frames (244 us simulated), and the transfer bench converts its 11 pressures in 11 consecutive frames (756 us). The sensor is stepped by bench switches early in PHI1, so no run repeats the setup.
 
-| Run | Simulated | Analysis CPU (ngspice rusage) |
-|---|---|---|
-| convert at ss, 1.62 V, 0 C | 244 us, three frames | @SS_CPU@ s |
-| convert at tt | 244 us | @TT_CPU@ s |
-| transfer at tt | 756 us, eleven frames | @TR_CPU@ s |
+The figures below are from the CI run of `signoff run signoff/seacdc.toml` with the final settings (clock corners 0.1 ns apart, reltol=1e-4), on a machine with 8 CPUs, where signoff ran 8 simulations at once.
 
-A whole-circuit run in the sense of the plan (start-up, one frame and eight more cycles, 116 us) costs about 28 s of setup and about @RUN116@ s of analysis, against the plan's 30 s. We have not met that target. The rows need 8 convert runs and 6 transfer runs at every landing.
+| Run | Simulated | Time points | Analysis CPU (ngspice rusage) |
+|---|---|---|---|
+| convert at ss, 1.62 V, 0 C | 244 us, three frames | 12728 | 536 s |
+| convert at tt | 244 us | | 443 s |
+| transfer at tt | 756 us, eleven frames | 39104 | 1531 s |
+| transfer at ss | 756 us | | 1660 s |
 
-@CI_TIMES@
+A whole-circuit run in the sense of the plan (start-up, one frame and eight more cycles, 116 us) therefore costs about 28 s of setup and about 250 s of analysis at ss, scaled from the convert run, against the plan's 30 s. We have not met that target.
+
+| Bench | Runs | Sum of run times | Longest run |
+|---|---|---|---|
+| transfer | 6 | 9517 s | 1665 s |
+| convert | 8 | 3949 s | 542 s |
+| noise | 5 | 120 s | 25 s |
+| settling | 4 | 93 s | 27 s |
+| comparator | 5 | 27 s | 8 s |
+| pm_cvc | 5 | 10 s | 2 s |
+| span | 3 | 10 s | 4 s |
+| startup | 5 | 5 s | 1 s |
+| pm_sca | 5 | 2 s | 1 s |
+
+The spec check took 2034 s (34 minutes) on 8 CPUs. On 2 CPUs the same work would take close to two hours, four times the 30 minutes that CI aims at, so the cost of the logic in the analog benches is the first thing to reduce.

@@ -1,0 +1,100 @@
+# seacdc
+
+seacdc is a capacitance-to-digital readout IP in SKY130 for the pressure channel of a wearable medical monitor. It converts an absolute-pressure capacitive sensor (5.19 pF + 55 fF/kPa) into an 8-bit code over 100 to 130 kPa, one code every 16 clock cycles of a 250 kHz clock. A 0.9 V reference both excites the sensor and feeds the DAC, so the code is ratiometric.
+
+The sensor and a 10.58 pF MIM reference take antiphase reference steps into one charge amplifier with 1.87 pF of feedback. The minimum-size reset switch at the virtual ground opens first, so the only injection left is that switch's, and it does not depend on the sensor. A switched-capacitor difference amplifier takes the amplifier output after reset and after transfer. An 8-bit binary-weighted capacitor SAR DAC samples the difference on its bottom plates, and an open-loop comparator decides one bit a clock.
+
+```
+ VREF ─┬──────────────────────────────────────────────┬──────────────┐
+       │ EXC                                          │              │
+     [Cs]   Cref 10.58p          Cf 1.87p             │              │
+       │ SENSE │               ┌──||──┐               │              │
+       └───────┴──── VG ───────┤- cvc ├── VCV ── [sca, -1/2] ── VX ── [dac] ── TOP ── [comparator] ── CMP ── [ctrl] ── CODE, DONE
+                      VCM ─────┤+     │                                         VCMC
+                               └──────┘
+   bias: beta multiplier with start-up, VCM and VCMC = VREF/4, one current per client
+```
+
+## Results
+
+Every figure below is from the schematic, with every analog block on transistors and the control logic as its synthesised sky130_fd_sc_hd netlist on the kit's transistor-level cells. They were made by `signoff run signoff/seacdc.toml` (the CI run of this build), whose table is left in build/signoff/seacdc/spec/table.md. No block is drawn or extracted yet, and there is no model yet.
+
+| Specification row | Limit | Result | Corners | Bench |
+|---|---|---|---|---|
+| Codes at 100 and 130 kPa, typical | within 4 LSB of 15 and 241 | 15 and 241 | tt | convert |
+| Codes at 100 and 130 kPa, every process corner | within 4 LSB | 15 and 241 at each | tt, ss, ff | convert |
+| Transfer INL, 11 pressures | at most 1 LSB | 0.8 LSB at tt and ff; 5.2 LSB at ss, not met | tt, ss, ff | transfer |
+| Transfer, smallest code step | at least 1 | 17 | tt, ss, ff | transfer |
+| Transfer INL with mismatch, three samples | at most 1 LSB | 7.8 LSB in sample 2, not met | tt | transfer |
+| Input-referred noise, estimate from .noise and sampled kT/C | at most 1.5 fF | 0.77 fF | worst of five, ff | noise |
+| Offset, code at 100 kPa against 15.1 | at most 2 LSB | 0.1 LSB | tt, ss, ff | convert |
+| Converter output at the end of transfer, 130 kPa | within 0.9 mV | 0.067 mV | ss and ss_rc, 0 and 85 C | settling |
+| Phase margin, converter op-amp | at least 55 deg | 65.2 deg | worst of five, ff_rc | pm_cvc |
+| Phase margin, difference-amplifier op-amp | at least 55 deg | 86.3 deg | worst of five, ff_rc | pm_sca |
+| Bias start-up after a 10 us ramp | within 20 us | 8.95 us | worst of five, ss | startup |
+| Power at 1.8 V and 27 C, converting | at most 450 uW | 218 uW | tt | convert |
+| Noise, stretch | at most 0.8 fF | 0.77 fF | ff | noise |
+| INL, stretch | at most 0.5 LSB | 0.8 LSB at tt and ff, not met | tt, ff | transfer |
+
+The two transfer misses come from wrong flop states of the transistor-level logic in some runs (a trial bit kept after a negative residue), which doc/design_notes.md describes. Both rows stand in signoff/pending.
+
+The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), and ss_rc and ff_rc, which add resistor and MIM spread to ss and ff. With MIM spread the untrimmed span moves, from 72.9 to 116.8 kPa for code zero and from 103.3 to 193.8 kPa for full scale (bench span, reported only).
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF | input | 0.9 V reference, excites the sensor and feeds the DAC |
+| EXC | analog output | sensor excitation pad, VREF or ground |
+| SENSE | analog input | sensor sense pad, held at VCM = VREF/4 |
+| CLK | input | 250 kHz |
+| RST_N | input | asynchronous reset, active low; release it after the bias has started (20 us after the supply ramp starts) |
+| CODE[7:0] | output | result of the last conversion, held for a frame |
+| DONE | output | high for one clock cycle at r8 of every frame after the first |
+
+The bench sensor is 5.19 pF + 55 fF/kPa x P between EXC and SENSE, with 2 pF from each pad to ground. Full scale is 1.87 pF (98 to 132 kPa), so an LSB is 7.3 fF and 100 to 130 kPa gives codes 15 to 241.
+
+## Timing
+
+A frame is 16 cycles of 4 us. The converter resets and transfers while the DAC converts the sample of the previous frame. Edges are written rN (rising, start of cycle N) and fN (falling).
+
+| Edge | Event |
+|---|---|
+| r0 | SAMPLE falls. The DAC holds the sample and applies the MSB trial |
+| f0 | PHI2 falls |
+| r1 | The SAR takes the MSB. PHI1, PHI1D and AZ rise |
+| r3 | PHI1 falls, so the reset switch opens first |
+| f7 | AZ falls, and the difference amplifier holds V1 |
+| r8 | The SAR takes the LSB, CODE updates and DONE rises. SAMPLE rises and PHI1D falls |
+| f8 | PHI2 rises and the transfer begins |
+
+While RST_N is low, PHI1, PHI1D, AZ and SAMPLE are high, PHI2 is low, CODE is zero and DONE is low, and the bias holds VCM and VCMC on low-resistance dividers. The first frame after reset gives no DONE.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| bias | cells/bias.spice | beta multiplier on res_high_po with start-up, one 5 uA sink per client, VCM (200 pF) and VCMC (10 pF) dividers with reset-time copies |
+| opamp | cells/opamp.spice | PMOS-input two-stage Miller op-amp, 15 pF Cc with a res_high_po nulling resistor |
+| cvc | cells/cvc.spice | charge amplifier, Cf 1.87 pF, Cref 10.58 pF, minimum-size reset switch, excitation switches and their drivers |
+| sca | cells/sca.spice | difference amplifier, Ca 2 pF and Cb 4 pF, autozero switch and the plate switch sequence |
+| dac | cells/dac.spice | 512 units of 2 x 2 um MIM and the half unit, one three-way bottom switch a group, top switch to VCMC |
+| comparator | cells/comparator.spice | open-loop, two gain stages and an inverter |
+| ctrl | rtl/ctrl.sv | frame counter, phases, SAR, CODE and DONE, synthesised onto sky130_fd_sc_hd by syn/synth.tcl |
+| seacdc | cells/seacdc.spice | top level, the instances above |
+
+## Use
+
+```
+make          # synthesises ctrl, writes its SPICE netlist and converts the bench sensor at typical
+make test     # build, tcltest cases, then signoff run on each configuration in signoff/
+```
+
+`make` prints the codes at 100, 130 and 100 kPa in consecutive frames. `make CORNER=ss convert` converts at another corner. `make review-phi1d` runs the PHI1D switch-width case of the design review.
+
+The build needs Yosys with read_slang, Icarus Verilog, ngspice, Tcl 8.6 with tcltest, and the SKY130 PDK under $PDK_ROOT. Sign-off needs `signoff`, the project's sign-off command, which runs every bench at its corners and holds each figure to the specification's limits in signoff/seacdc.limits.toml. Only its last line `SIGNOFF PASS` is signed off. Rows still open are listed in signoff/pending, which CI prints.
+
+The design follows the readout of "Low-Power Interface Chip for Capacitive Sensor Systems" (a bachelor's thesis in Thai, King Mongkut's Institute of Technology Ladkrabang, 2016), sections 2.2, 3.1 and 3.2: a charge-amplifier C-V converter with non-overlapping clocks, a switched-capacitor difference amplifier and an 8-bit capacitor SAR ADC.
+
+Design notes and failures met are in doc/design_notes.md, and the review of the plan in doc/design_review.rst.
