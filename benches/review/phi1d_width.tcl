@@ -41,6 +41,8 @@ if {[regexp -all {twice the design width} [join $wider \n]] != 2} {
 }
 
 # RUNS
+# ngspice writes its own files into the working folder
+cd $folder
 set span [read_file [file join $root benches span.sp]]
 set worst 0
 foreach {corner setting} $corners {
