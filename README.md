@@ -49,7 +49,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), and ss_rc
 | EXC | analog output | sensor excitation pad, VREF or ground |
 | SENSE | analog input | sensor sense pad, held at VCM = VREF/4 |
 | CLK | input | 250 kHz |
-| RST_N | input | asynchronous reset, active low; release it after the bias has started (20 us after the supply ramp starts) |
+| RST_N | input | asynchronous reset, active low, to be released after the bias has started (20 us after the supply ramp starts) |
 | CODE[7:0] | output | result of the last conversion, held for a frame |
 | DONE | output | high for one clock cycle at r8 of every frame after the first |
 

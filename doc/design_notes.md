@@ -36,7 +36,7 @@ These were found and fixed in turn:
 - With corners 0.5 ns apart, one 0.26 ns step could still span the clock buffer's edge and the flops' capture, and a trial flop then missed its new value (248 instead of 241 at 130 kPa in the convert at tt). The corners are now 0.1 ns apart from 0.8 to 1.6 ns into each edge, where the clock buffer and the flops switch.
 - In mismatch sample 3 of the transfer at tt, the held trial flop B4 flipped at 158 us, 0.1 us after the clock edge, within one 35 ns step in which its D input followed a falling CMP. Its master latch took D although its input gate was off. A charge tolerance of 1e-16 C did not change that step. Gear integration and reltol=1e-4 both held the flop, but in a whole CI run Gear kept a trial bit after a negative residue in four runs (176 instead of 173 at 121 kPa, 248 instead of 241 at 130 kPa), so it was dropped. Every simulation now uses reltol=1e-4 with the trapezoidal rule ([spice] options in signoff/seacdc.toml), which held the flop in the case above at about 70% more analysis time.
 
-The whole CI run with these settings still showed wrong trial-flop states in three runs: 88 for 83 at 109 kPa in the transfer at ss, 24, 96 and 224 at 100, 109 and 127 kPa in transfer mismatch sample 2, and 248 for 241 at 130 kPa in convert mismatch sample 3. Each has the same signature as the 248 case above, a trial bit kept after a negative residue. The two transfer rows stay in signoff/pending. We have not yet shown whether this is a hold race in the transistor-level netlist, where each trial flop's D input is decoded from the cycle counter that changes on the same edge, or a failure of the solver. The flow's hold analysis and a transient of one trial flop with its decode at the kit's cell level are the next runs.
+The whole CI run with these settings still showed wrong trial-flop states in three runs: 88 for 83 at 109 kPa in the transfer at ss, 24, 96 and 224 at 100, 109 and 127 kPa in transfer mismatch sample 2, and 248 for 241 at 130 kPa in convert mismatch sample 3. Each has the same signature as the 248 case above, a trial bit kept after a negative residue. The two transfer rows stay in signoff/pending. We have not yet shown whether this is a hold race in the transistor-level netlist, where each trial flop's D input is decoded from the cycle counter that changes on the same edge, or a failure of the solver. The flow's hold analysis and a transient of one trial flop with its decode at the kit's cell level are the next runs. One observation points the way: in a rerun of the ss transfer to 296 us, the clock buffer's output at the flops rose from 1.5 to 1.9 ns into the edge, past the end of the 0.1 ns corners at 1.6 ns, because the buffer is slower at ss. That rerun did not repeat the miss at 109 kPa (it stopped earlier, so its time steps differed), and the tt misses in sample 2 fall inside the dense window, so wider corners alone are not expected to cure it.
 
 The benches check what they can see of this. convert and transfer require DONE high at every reading and low everywhere else in convert, and each reading must be a clear logic level, so a lost count fails the run. A flipped trial bit shows only as a wrong code.
 
