@@ -89,7 +89,7 @@ proc deck_text {} {
     lappend lines "* noise, and the sca input loads VCV as two units to ground."
     lappend lines "vphi1 phi1 0 0" "vphi1d phi1d 0 0" "vphi2 phi2 0 {vdd}"
     lappend lines "icvc ib_cvc 0 5u" "rrefcvc vrefs vref_cvc 10"
-    lappend lines "xcvc sense exc vcv vcm vref_cvc phi1 phi1d phi2 ib_cvc vdd 0 cvc"
+    lappend lines "xcvc sense exc vcv vcv vcm vref_cvc phi1 phi1d phi2 ib_cvc vdd 0 cvc"
     lappend lines "csensor exc sense {5.19p + 55f*$pressure}" "cexcpad exc 0 2p" "csensepad sense 0 2p"
     lappend lines "rhold sense vcv 10g noisy=0"
     foreach line [mim_copies sca SUM VCV load {SUM 0 VCV vcv}] {
@@ -108,7 +108,7 @@ proc deck_text {} {
 
     lappend lines "* SCA IN AUTOZERO"
     lappend lines "icaz ib_az 0 5u" "rrefaz vrefs vref_az 10" "vcvaz vcv_az 0 {vref/4}"
-    lappend lines "xscaaz vcv_az vx_az vcm vref_az vdd ib_az vdd 0 sca" ""
+    lappend lines "xscaaz vcv_az vx_az vx_az vcm vref_az vdd ib_az vdd 0 sca" ""
 
     lappend lines "* SCA IN AMPLIFY"
     lappend lines "* A held state cannot be set up in the sca cell, so the loop is rebuilt from the"

@@ -39,7 +39,7 @@ cw1r vgr 0 30f
 cw2r vcvr 0 20f
 cw3r plr 0 20f
 cw4r excr 0 20f
-xsr vcvr vxr vcm vref vdd ibl1 vdd 0 sca
+xsr vcvr vxr vxr vcm vref vdd ibl1 vdd 0 sca
 
 * TRANSFER LOOP (PHI2 high, PHI1 and PHI1D low)
 * The summing node has no DC path here. A servo through 10 Gohm sets VCV to the middle of
@@ -61,7 +61,7 @@ cw1t vgt 0 30f
 cw2t vcvt 0 20f
 cw3t plt 0 20f
 cw4t exct 0 20f
-xst vcvt vxt vcm vref vdd ibl2 vdd 0 sca
+xst vcvt vxt vxt vcm vref vdd ibl2 vdd 0 sca
 rft vcvt vcvft 1e9
 cft vcvft 0 1
 est vst 0 vol='v(vcm) + 100*(v(vcvft) - 0.675)'

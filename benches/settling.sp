@@ -35,8 +35,8 @@ csensepad sense 0 2p
 
 
 xbias vdd 0 vref rst_n vcm vcmc ib_cvc ib_sca ib_cmp bias
-xcvc sense exc vcv vcm vref phi1 phi1d phi2 ib_cvc vdd 0 cvc
-xsca vcv vx vcm vref az ib_sca vdd 0 sca
+xcvc sense exc vcv vcv vcm vref phi1 phi1d phi2 ib_cvc vdd 0 cvc
+xsca vcv vx vx vcm vref az ib_sca vdd 0 sca
 xdac vx vref vcmc top sample b7 0 0 0 0 0 0 0 vdd 0 dac
 xcmp top vcmc cmp ib_cmp vdd 0 comparator
 ccmpload cmp 0 5f

@@ -30,8 +30,8 @@ csensor exc sense {5.19p + 55f*pkpa}
 cexcpad exc 0 2p
 csensepad sense 0 2p
 
-xcvc sense exc vcv vcm vref phi1 phi1d phi2 ibc vdd 0 cvc
-xsca vcv vx vcm vref az ibs vdd 0 sca
+xcvc sense exc vcv vcv vcm vref phi1 phi1d phi2 ibc vdd 0 cvc
+xsca vcv vx vx vcm vref az ibs vdd 0 sca
 
 * DAC LOAD
 xdac vx 0 sky130_fd_pr__cap_mim_m3_1 w=45.11 l=45.11

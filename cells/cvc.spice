@@ -1,7 +1,9 @@
-.subckt cvc SENSE EXC VCV VCM VREF PHI1 PHI1D PHI2 IB VDD VSS
+.subckt cvc SENSE EXC VCV AOUT VCM VREF PHI1 PHI1D PHI2 IB VDD VSS
 
 * CHARGE AMPLIFIER
-XA VCM SENSE VCV IB VDD VSS opamp
+* The op-amp output is its own port, joined to VCV at the level above, so that a
+* bench can break the loop there without changing the cell.
+XA VCM SENSE AOUT IB VDD VSS opamp
 
 * FEEDBACK CAPACITOR
 * Cf is 10 units of 0.187 pF. Top plates face the virtual ground.

@@ -1,7 +1,9 @@
-.subckt sca VCV VX VCM VREF AZ IB VDD VSS
+.subckt sca VCV VX AOUT VCM VREF AZ IB VDD VSS
 
 * AMPLIFIER
-XA VCM SUM VX IB VDD VSS opamp
+* The op-amp output is its own port, joined to VX at the level above, so that a
+* bench can break the loop there without changing the cell.
+XA VCM SUM AOUT IB VDD VSS opamp
 
 * INPUT AND FEEDBACK CAPACITORS
 * 1 pF units, top plates on the summing node. Ca is two units and Cb four, for a gain of 1/2.
