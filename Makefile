@@ -8,7 +8,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 CTRL_V := build/ctrl/ctrl.v
-CTRL_SPICE := build/ctrl/ctrl.spice
+CTRL_VVP := build/cosim/ctrl.vvp
+CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 .PHONY: all views ctrl convert test tcltest signoff logic review-phi1d clean
 
@@ -16,14 +17,20 @@ all: views convert
 
 views: ctrl
 
-ctrl: $(CTRL_SPICE)
+ctrl: $(CTRL_VVP)
 
 $(CTRL_V): rtl/ctrl.sv syn/synth.tcl
 	mkdir -p build/ctrl
 	yosys -q -l build/ctrl/synth.log -c syn/synth.tcl
 
-$(CTRL_SPICE): $(CTRL_V) syn/netlist_spice.tcl
-	tclsh syn/netlist_spice.tcl $(CTRL_V) $@
+# Gate netlist on the kit's functional cell models, for d_cosim in the whole-circuit benches.
+# The cells switch with no delay, so Icarus answers an input at the time it sees it and
+# d_cosim never has to cut short an analog step that Icarus has already run past. With
+# unit delays such runs stopped on "time reversal in Icarus Shim VPI".
+$(CTRL_VVP): $(CTRL_V)
+	mkdir -p build/cosim
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ctrl -o $@ \
+	  $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $(CTRL_V)
 
 # Bench sensor at 100 and 130 kPa, whole circuit on transistors
 convert: views

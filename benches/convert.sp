@@ -5,10 +5,10 @@ seacdc convert: whole circuit at 100, 130 and 100 kPa in consecutive frames
 .include cells/sca.spice
 .include cells/dac.spice
 .include cells/comparator.spice
-.include build/ctrl/ctrl.spice
 .include cells/seacdc.spice
+.include benches/ctrl_cosim.sp
 .include benches/fixture.sp
-.include benches/clock.sp
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ctrl.vvp"]
 
 * SENSOR
 * 100 kPa, with 30 kPa more in the second frame only
@@ -19,6 +19,7 @@ vstepon stepon 0 pwl(0 0 86.5u 0 86.502u {vdd} 150.5u {vdd} 150.502u 0)
 
 .control
 set num_threads=1
+set xtrtol=7
 save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(exc) v(vref) v(vdd) v(vref_source) i(vsupply) i(vvref) v(xdut.vcm) v(xdut.vcmc)
 tran 1u 244u
 rusage time

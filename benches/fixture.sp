@@ -1,8 +1,9 @@
-* The clock (benches/clock.sp) rises at 10, 14, 18, 22 us, so the first r1 after the 21 us release is at 22 us.
+* The clock rises at 10, 14, 18, 22 us, so the first r1 after the 21 us release is at 22 us.
 * Frame k starts at 22 + 64 (k - 1) us and its code is on CODE from r8 of frame k + 1.
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vvref vref_source 0 pwl(0 0 10u {vref})
 rvref vref_source vref 10
+vclk clk_source 0 pulse(0 {vdd} 10u 2n 2n {2u - 2n} 4u)
 rclk clk_source clk 200
 vreset reset_source 0 pwl(0 0 21u 0 21.002u {vdd})
 rreset reset_source rst_n 200

@@ -12,7 +12,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
         exit 2
     }
 }
-set folder $::env(SIGNOFF_DIR)
+set folder [file normalize $::env(SIGNOFF_DIR)]
 set pressures {100 103 106 109 112 115 118 121 124 127 130}
 set bits {code7 code6 code5 code4 code3 code2 code1 code0}
 set frame_us 64
@@ -26,62 +26,20 @@ proc reading_time {index} {
     return [expr {[frame_start $index] + $::frame_us + 29.5}]
 }
 
-# KIT CELLS
-# The command bench gets only the listed cells, so the kit cells that the synthesised
-# netlist uses are copied from the kit's SPICE library into the run folder.
-proc kit_cells {netlist target} {
-    set channel [open $netlist]
-    set used {}
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^X\S*\s.*\s(sky130_fd_sc_hd__\S+)\s*$} $line -> cell]} {
-            dict set used $cell 1
-        }
-    }
-    close $channel
-    if {[dict size $used] == 0} {
-        error "no kit cells in $netlist"
-    }
-    set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    set channel [open $library]
-    set copy {}
-    set keep 0
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^\.subckt\s+(\S+)} $line -> cell]} {
-            set keep [dict exists $used $cell]
-            if {$keep} {
-                dict unset used $cell
-            }
-        }
-        if {$keep} {
-            lappend copy $line
-        }
-        if {[string match .ends* $line]} {
-            set keep 0
-        }
-    }
-    close $channel
-    if {[dict size $used] > 0} {
-        error "not in the kit library: [dict keys $used]"
-    }
-    set channel [open $target w]
-    puts $channel [join $copy \n]
-    close $channel
-}
-
 # DECK
 proc deck_text {} {
     global root bits pressures
     set lines [list "* seacdc transfer, one pressure a frame"]
-    lappend lines ".include \"$::env(SIGNOFF_HEADER)\""
-    lappend lines ".include \"$::env(SIGNOFF_NETLIST)\""
-    lappend lines ".include \"[file join $::env(SIGNOFF_DIR) kit_cells.spice]\""
-    foreach file {cells/cvc.spice cells/sca.spice build/ctrl/ctrl.spice cells/seacdc.spice benches/fixture.sp benches/clock.sp} {
+    lappend lines ".include \"[file normalize $::env(SIGNOFF_HEADER)]\""
+    lappend lines ".include \"[file normalize $::env(SIGNOFF_NETLIST)]\""
+    foreach file {cells/cvc.spice cells/sca.spice cells/seacdc.spice benches/ctrl_cosim.sp benches/fixture.sp} {
         set path [file join $root $file]
         if {![file exists $path]} {
             error "missing $path"
         }
         lappend lines ".include \"$path\""
     }
+    lappend lines ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"./ctrl.vvp\"\]"
 
     # sensor at the first pressure, then one 3 kPa step joined at each later frame
     set first [lindex $pressures 0]
@@ -95,7 +53,7 @@ proc deck_text {} {
     }
 
     set last [reading_time [expr {[llength $pressures] - 1}]]
-    lappend lines ".control" "set num_threads=1"
+    lappend lines ".control" "set num_threads=1" "set xtrtol=7"
     lappend lines "save v(vdd) v(done) [join [lmap bit $bits {string cat v( $bit )}]]"
     lappend lines "tran 1u [expr {$last + 0.5}]u"
     lappend lines "rusage time"
@@ -112,13 +70,21 @@ proc deck_text {} {
 }
 
 # RUN
-kit_cells [file join $root build ctrl ctrl.spice] [file join $folder kit_cells.spice]
+# ngspice lowers the case of a d_cosim path, so the logic is copied beside the deck
+# and named relative to it.
+set logic [file join $root build cosim ctrl.vvp]
+if {![file exists $logic]} {
+    puts stderr "transfer: $logic is missing, make views builds it"
+    exit 2
+}
+file copy -force $logic [file join $folder ctrl.vvp]
 set deck [file join $folder transfer.sp]
 set log [file join $folder transfer.log]
 set channel [open $deck w]
 puts -nonewline $channel [deck_text]
 close $channel
-if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+cd $folder
+if {[catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]} {
     puts stderr "transfer: ngspice failed: $message (see $log)"
     exit 1
 }
@@ -129,6 +95,11 @@ if {[regexp -line {^\s*(Error|ERROR|error:).*$} $text line]} {
     puts stderr "transfer: $line"
     exit 1
 }
+if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
+    puts stderr "transfer: no analysis time in $log"
+    exit 1
+}
+puts "analysis_s = $seconds"
 
 # CODES
 set record [file join $folder transfer.txt]
@@ -153,5 +124,6 @@ for {set index 0} {$index < [llength $pressures]} {incr index} {
 close $channel
 
 set codes [lmap point [seacdc::transfer::read_record $record] {lindex $point 1}]
-puts "inl_lsb = [seacdc::transfer::tenths_text [seacdc::transfer::inl_tenths $codes]]"
+set tenths [seacdc::transfer::inl_tenths [llength $pressures] $pressures $codes]
+puts "inl_lsb = [seacdc::transfer::tenths_text $tenths]"
 puts "min_step_lsb = [seacdc::transfer::min_step $codes]"

@@ -3,8 +3,7 @@ set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_h
 set output $root/build/ctrl/ctrl.v
 file mkdir [file dirname $output]
 
-# Keep scan, enable, dual-rail and power-gating cells out of the netlist
-# because the SPICE translation knows only plain VPWR/VGND cells.
+# Keep scan, enable, dual-rail and power-gating cells out of the netlist.
 set avoid {*sdf* *edf* *dfbb* *lpflow* *probe* *dlclkp* *sdl* *_0}
 set dont_use {}
 foreach pattern $avoid {
@@ -27,15 +26,14 @@ yosys abc -liberty $liberty {*}$dont_use
 yosys opt_clean -purge
 
 # CLOCK BUFFER
-# The bench clock has 2 ns edges behind 200 ohm. Flops clocked by such a slow
-# edge straight from the pin fail on hold in the transistor netlist, so one
-# buffer squares the edge for every flop.
+# The clock pin sees 2 ns edges behind 200 ohm, so one buffer squares the edge
+# for every flop.
 yosys setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK =sky130_fd_sc_hd__df*/w:CLK_N
 yosys clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A
 
 # TIE CELLS AND PORT BUFFERS
-# An output port that shares a net with another port would come out as an
-# assign, which the SPICE translation rejects, so such nets get a buffer.
+# An output port that shares a net with another port gets a buffer rather than
+# an assign, so every port is driven by a cell of its own.
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys splitnets
 yosys opt_clean -purge
