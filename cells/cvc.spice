@@ -103,9 +103,4 @@ XP3A PHI2_B PHI2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2
 XN3B PHI2_T PHI2_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ about 20 fF of switch gate in 1 ns
 XP3B PHI2_T PHI2_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 20 fF of switch gate in 1 ns
 
-* WIRE LOADS
-CW1 SENSE VSS 30f
-CW2 VCV VSS 20f
-CW3 PLATE VSS 20f
-CW4 EXC VSS 20f
 .ends cvc

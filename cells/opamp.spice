@@ -24,16 +24,26 @@ XM6 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=51 l=1.5 as=14.79 ad=14.79 ps=102.5
 * near 2.5 MHz. A larger Rz buys margin but lets the second stage's noise current
 * develop across it above crossover, where the unity-gain loops integrate it.
 XRZ D2 Z VSS sky130_fd_pr__res_high_po w=0.69 l=13 $ 6.1 kohm, 3.4/gm6, tracks the bias resistor
-XCC Z OUT sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6 $ 15 pF, sets the sampled thermal noise
+* Nine units in parallel, because the kit draws MIM up to 30 um a side. Each side is
+* 28.77 um so that the nine keep the 15.05 pF of one 86.6 um square with the model's
+* 0.15 um edge growth.
+XCC0 Z OUT sky130_fd_pr__cap_mim_m3_1 w=28.77 l=28.77 $ 15 pF in nine, sets the sampled thermal noise
+XCC1 Z OUT sky130_fd_pr__cap_mim_m3_1 w=28.77 l=28.77 $ Cc unit
+XCC2 Z OUT sky130_fd_pr__cap_mim_m3_1 w=28.77 l=28.77 $ Cc unit
+XCC3 Z OUT sky130_fd_pr__cap_mim_m3_1 w=28.77 l=28.77 $ Cc unit
+XCC4 Z OUT sky130_fd_pr__cap_mim_m3_1 w=28.77 l=28.77 $ Cc unit
+XCC5 Z OUT sky130_fd_pr__cap_mim_m3_1 w=28.77 l=28.77 $ Cc unit
+XCC6 Z OUT sky130_fd_pr__cap_mim_m3_1 w=28.77 l=28.77 $ Cc unit
+XCC7 Z OUT sky130_fd_pr__cap_mim_m3_1 w=28.77 l=28.77 $ Cc unit
+XCC8 Z OUT sky130_fd_pr__cap_mim_m3_1 w=28.77 l=28.77 $ Cc unit
 
 * OUTPUT FILTER
 * In the unity-gain loops the large capacitors sit behind switches, so OUT alone is
 * small. This capacitor limits the second stage's noise bandwidth and costs about
 * 2 degrees of margin.
-XCL OUT VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF
+XCL0 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.28 l=22.28 $ 4 pF in four units of a 44.7 um square
+XCL1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.28 l=22.28 $ output filter unit
+XCL2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.28 l=22.28 $ output filter unit
+XCL3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.28 l=22.28 $ output filter unit
 
-* WIRE LOADS
-CW1 D2 VSS 5f
-CW2 OUT VSS 10f
-CW3 TAIL VSS 5f
 .ends opamp

@@ -1,0 +1,144 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout netlist.tcl]
+source [file join $root layout place.tcl]
+
+if {[info exists env(LAYOUT_OUT)]} {
+    set out $env(LAYOUT_OUT)
+} else {
+    set out [file join $root build layout]
+}
+file mkdir $out
+
+set cvc [netlist::read [file join $root cells cvc.spice]]
+set opamp [netlist::read [file join $root cells opamp.spice]]
+
+load cvc -silent
+place::begin cvc [file join $out cells]
+
+# SWITCHES, RESET AND DRIVERS
+# Nets as drain gate source body, in SPICE node order.
+set switches {
+    XEXR {EXC PHI1D_B VREF VREF}
+    XPLR {PLATE PHI2_B VREF VREF}
+    XEXG {EXC PHI2_T VSS VSS}
+    XPLG {PLATE PHI1D_T VSS VSS}
+    XP1A {PHI1_B PHI1 VDD VDD}
+    XP1B {RST_G PHI1_B VDD VDD}
+    XP2A {PHI1D_B PHI1D VDD VDD}
+    XP2B {PHI1D_T PHI1D_B VDD VDD}
+    XP3A {PHI2_B PHI2 VDD VDD}
+    XP3B {PHI2_T PHI2_B VDD VDD}
+    XN1A {PHI1_B PHI1 VSS VSS}
+    XN1B {RST_G PHI1_B VSS VSS}
+    XN2A {PHI1D_B PHI1D VSS VSS}
+    XN2B {PHI1D_T PHI1D_B VSS VSS}
+    XN3A {PHI2_B PHI2 VSS VSS}
+    XN3B {PHI2_T PHI2_B VSS VSS}
+    XRST {VCV RST_G SENSE VSS}
+}
+
+# Fingers of at most 4 um, grouped into one row for each model, finger size and well
+set groups [dict create]
+foreach {name nets} $switches {
+    lassign [netlist::size $cvc $name] width length
+    set model [dict get [netlist::device $cvc $name] model]
+    set fingers [expr {max(1, int(ceil($width / 4.0 - 1e-9)))}]
+    set finger [place::grid [expr {$width / $fingers}]]
+    lassign $nets drain gate source body
+    set key [list $model $finger $length $body]
+    for {set i 0} {$i < $fingers} {incr i} {
+        dict lappend groups $key [list $gate $source $drain]
+    }
+}
+
+set y 0
+foreach key [lsort -index 3 [dict keys $groups]] {
+    lassign $key model finger length body
+    set cell [place::mos $model $finger $length]
+    set y [place::row $cell $body [dict get $groups $key] 0 $y]
+}
+
+# OUTPUT STAGE
+lassign [netlist::size $opamp XM6] width length
+set fingers [expr {int(ceil($width / 13.0 - 1e-9))}]
+set cell [place::mos sky130_fd_pr__nfet_01v8 [place::grid [expr {$width / $fingers}]] $length]
+set y [place::row $cell VSS [lrepeat $fingers {D2 VSS AOUT}] 0 $y]
+
+lassign [netlist::size $opamp XM7] width length
+set fingers [expr {int(ceil($width / 13.0 - 1e-9))}]
+set cell [place::mos sky130_fd_pr__pfet_01v8 [place::grid [expr {$width / $fingers}]] $length]
+set y [place::row $cell VDD [lrepeat $fingers {IB VDD AOUT}] 0 $y]
+
+# BIAS MIRROR
+foreach {name drain} {XMB IB XMT TAIL} {
+    lassign [netlist::size $opamp $name] width length
+    set fingers [expr {int(ceil($width / 13.0 - 1e-9))}]
+    set cell [place::mos sky130_fd_pr__pfet_01v8 [place::grid [expr {$width / $fingers}]] $length]
+    set y [place::row $cell VDD [lrepeat $fingers [list IB VDD $drain]] 0 $y]
+}
+
+# MIRROR LOAD
+# Two fingers each, common centroid across two rows, a dummy at each end
+lassign [netlist::size $opamp XM3] width length
+if {[netlist::size $opamp XM4] ne [list $width $length]} {
+    error "XM3 and XM4 differ in size"
+}
+set cell [place::mos sky130_fd_pr__nfet_01v8 [place::grid [expr {$width / 2}]] $length]
+set mirror_units {
+    A {D1 VSS D1}
+    B {D1 VSS D2}
+    D {VSS VSS VSS}
+}
+foreach pattern {DABD DBAD} {
+    set units [lmap letter [split $pattern ""] {dict get $mirror_units $letter}]
+    set y [place::row $cell VSS $units 0 $y]
+}
+
+# NULLING RESISTOR
+lassign [netlist::size $opamp XRZ] width length
+set cell [place::resistor $width $length]
+set y [place::row $cell VSS {{Z D2}} 0 $y]
+
+# INPUT PAIR
+# Eight fingers each, common centroid across two rows, a dummy at each end.
+# INN is SENSE and INP is VCM at the level of cvc.
+lassign [netlist::size $opamp XM1] width length
+if {[netlist::size $opamp XM2] ne [list $width $length]} {
+    error "XM1 and XM2 differ in size"
+}
+set cell [place::mos sky130_fd_pr__pfet_01v8 [place::grid [expr {$width / 8}]] $length]
+set pair_units {
+    A {SENSE TAIL D1}
+    B {VCM TAIL D2}
+    D {TAIL TAIL TAIL}
+}
+foreach pattern {DABBAABBAD DBAABBAABD} {
+    set units [lmap letter [split $pattern ""] {dict get $pair_units $letter}]
+    set y [place::row $cell TAIL $units 0 $y]
+}
+
+# SPINES
+set ports {SENSE EXC VCV AOUT VCM VREF PHI1 PHI1D PHI2 IB VDD VSS}
+set inner {PLATE TAIL D1 D2 Z PHI1_B RST_G PHI1D_B PHI1D_T PHI2_B PHI2_T}
+set spine_right [place::spines [concat $ports $inner]]
+
+# CAPACITORS
+set top [expr {$y + 20}]
+set x [expr {$spine_right + 6}]
+set array_top [place::cap_array $cvc $x 0]
+
+lassign [netlist::size $cvc XCF0] unit_width unit_length
+foreach name [concat [netlist::matching $cvc XCF*] [netlist::matching $cvc XCR*]] {
+    if {$name ne "XCRT" && [netlist::size $cvc $name] ne [list $unit_width $unit_length]} {
+        error "$name is not the Cf unit"
+    }
+}
+
+set names [netlist::matching $opamp XCC*]
+set block_top [place::cap_block $opamp $names Z AOUT $x [expr {$array_top + 12}]]
+set names [netlist::matching $opamp XCL*]
+place::cap_block $opamp $names AOUT VSS $x [expr {$block_top + 12}]
+
+place::finish $ports
+gds write [file join $out cvc.gds]
+quit -noprompt
