@@ -360,7 +360,8 @@ proc place::drop {net x y layer} {
 # Cf and Cref share one array of the unit with a ring of dummies whose plates are
 # both on SENSE. Top plates (SENSE) are joined by met4 over each column. Bottom
 # plates go sideways in met3 to a track beside the column: Cf to the right and
-# down to VCV, Cref to the left and up to PLATE. Returns the top of the array.
+# down to VCV, Cref to the left and up to PLATE. A track keeps 1.15 um from the
+# plates of other nets (capm.11). Returns the top of the array.
 proc place::cap_array {devices x0 y0} {
     set feedback [netlist::matching $devices XCF*]
     set reference [lsearch -all -inline -not [netlist::matching $devices XCR*] XCRT]
@@ -378,7 +379,7 @@ proc place::cap_array {devices x0 y0} {
     set rows 6
     set columns 11
     set feedback_units {1 1  1 9  4 1  4 9  2 4  2 6  3 4  3 6  1 5  4 5}
-    set pitch_x [expr {$lx2 - $lx1 + 2.2}]
+    set pitch_x [expr {$lx2 - $lx1 + 3.6}]
     set pitch_y [expr {$ly2 - $ly1 + 1.2}]
     set bus_low [expr {$y0 + 0.25}]
 
@@ -401,11 +402,11 @@ proc place::cap_array {devices x0 y0} {
                 if {$fr == $r - 1 && $fc == $c - 1} {set is_feedback 1}
             }
             if {$is_feedback} {
-                set track [expr {$ox + $lx2 + 0.4}]
+                set track [expr {$ox + $lx2 + 1.15}]
                 rect m3 [expr {$ox + $lx2 - 0.1}] [expr {$oy - 1.0}] [expr {$track + 0.5}] [expr {$oy + 1.0}]
                 dict set vcv_top $c [expr {max([dict exists $vcv_top $c] ? [dict get $vcv_top $c] : -1e9, $oy + 1.0)}]
             } else {
-                set track [expr {$ox + $lx1 - 0.9}]
+                set track [expr {$ox + $lx1 - 1.65}]
                 rect m3 $track [expr {$oy - 1.0}] [expr {$ox + $lx1 + 0.1}] [expr {$oy + 1.0}]
                 dict set plate_bottom $c [expr {min([dict exists $plate_bottom $c] ? [dict get $plate_bottom $c] : 1e9, $oy - 1.0)}]
             }
@@ -429,17 +430,17 @@ proc place::cap_array {devices x0 y0} {
     set last_x [expr {$x0 + 1.0 + ($columns + 1) * $pitch_x - $lx1}]
     dict for {c top} $vcv_top {
         set ox [expr {$x0 + 1.0 + $c * $pitch_x - $lx1}]
-        set track [expr {$ox + $lx2 + 0.4}]
+        set track [expr {$ox + $lx2 + 1.15}]
         rect m3 $track $bus_low [expr {$track + 0.5}] $top
     }
     dict for {c bottom} $plate_bottom {
         set ox [expr {$x0 + 1.0 + $c * $pitch_x - $lx1}]
-        set track [expr {$ox + $lx1 - 0.9}]
+        set track [expr {$ox + $lx1 - 1.65}]
         rect m3 $track $bottom [expr {$track + 0.5}] [expr {$plate_bus + 1.0}]
     }
     set last_active [expr {$x0 + 1.0 + $columns * $pitch_x - $lx1}]
-    rect m3 [expr {$x0 - 1.5}] $bus_low [expr {$last_active + $lx2 + 0.9}] [expr {$bus_low + 1.0}]
-    rect m3 [expr {$x0 - 1.5}] $plate_bus [expr {$last_active + $lx1 - 0.4}] [expr {$plate_bus + 1.0}]
+    rect m3 [expr {$x0 - 1.5}] $bus_low [expr {$last_active + $lx2 + 1.65}] [expr {$bus_low + 1.0}]
+    rect m3 [expr {$x0 - 1.5}] $plate_bus [expr {$last_active + $lx1 - 1.15}] [expr {$plate_bus + 1.0}]
     set centre [expr {($px1 + $px2) / 2.0}]
     for {set c 0} {$c < $columns + 2} {incr c} {
         set ox [expr {$x0 + 1.0 + $c * $pitch_x - $lx1}]
