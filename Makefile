@@ -9,12 +9,15 @@ CORNER ?= tt
 
 CTRL_V := build/ctrl/ctrl.v
 CTRL_SPICE := build/ctrl/ctrl.spice
+LAYOUT_GDS := build/layout/cvc.gds
+LAYOUT_SOURCES := layout/cvc.tcl layout/place.tcl layout/netlist.tcl cells/cvc.spice cells/opamp.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all views ctrl convert test tcltest signoff logic review-phi1d clean
+.PHONY: all views ctrl layout layout-picture convert test tcltest signoff logic review-phi1d clean
 
 all: views convert
 
-views: ctrl
+views: ctrl layout
 
 ctrl: $(CTRL_SPICE)
 
@@ -24,6 +27,18 @@ $(CTRL_V): rtl/ctrl.sv syn/synth.tcl
 
 $(CTRL_SPICE): $(CTRL_V) syn/netlist_spice.tcl
 	tclsh syn/netlist_spice.tcl $(CTRL_V) $@
+
+layout: $(LAYOUT_GDS)
+
+# Magic exits 0 after a script error, so the GDS, written last, is the test of success
+$(LAYOUT_GDS): $(LAYOUT_SOURCES)
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cvc.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@ || { grep -v '^Diagnostic' build/layout/magic.log | tail -20; exit 1; }
+
+layout-picture: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_GDS) doc/cvc_layout.png
 
 # Bench sensor at 100 and 130 kPa, whole circuit on transistors
 convert: views

@@ -34,7 +34,6 @@ set switches {
     XN2B {PHI1D_T PHI1D_B VSS VSS}
     XN3A {PHI2_B PHI2 VSS VSS}
     XN3B {PHI2_T PHI2_B VSS VSS}
-    XRST {VCV RST_G SENSE VSS}
 }
 
 # Fingers of at most 4 um, grouped into one row for each model, finger size and well
@@ -57,6 +56,30 @@ foreach key [lsort -index 3 [dict keys $groups]] {
     set cell [place::mos $model $finger $length]
     set y [place::row $cell $body [dict get $groups $key] 0 $y]
 }
+
+# INPUT PAIR
+# Eight fingers each, common centroid across two rows, a dummy at each end.
+# INN is SENSE and INP is VCM at the level of cvc.
+lassign [netlist::size $opamp XM1] width length
+if {[netlist::size $opamp XM2] ne [list $width $length]} {
+    error "XM1 and XM2 differ in size"
+}
+set cell [place::mos sky130_fd_pr__pfet_01v8 [place::grid [expr {$width / 8}]] $length]
+set pair_units {
+    A {SENSE TAIL D1}
+    B {VCM TAIL D2}
+    D {TAIL TAIL TAIL}
+}
+foreach pattern {DABBAABBAD DBAABBAABD} {
+    set units [lmap letter [split $pattern ""] {dict get $pair_units $letter}]
+    set y [place::row $cell TAIL $units 0 $y]
+}
+
+# RESET SWITCH
+# Its own row just above the pair, beside the SENSE spine and the array's SENSE bus
+lassign [netlist::size $cvc XRST] width length
+set cell [place::mos sky130_fd_pr__nfet_01v8 $width $length]
+set y [place::row $cell VSS {{RST_G SENSE VCV}} 0 $y]
 
 # OUTPUT STAGE
 lassign [netlist::size $opamp XM6] width length
@@ -99,40 +122,20 @@ lassign [netlist::size $opamp XRZ] width length
 set cell [place::resistor $width $length]
 set y [place::row $cell VSS {{Z D2}} 0 $y]
 
-# INPUT PAIR
-# Eight fingers each, common centroid across two rows, a dummy at each end.
-# INN is SENSE and INP is VCM at the level of cvc.
-lassign [netlist::size $opamp XM1] width length
-if {[netlist::size $opamp XM2] ne [list $width $length]} {
-    error "XM1 and XM2 differ in size"
-}
-set cell [place::mos sky130_fd_pr__pfet_01v8 [place::grid [expr {$width / 8}]] $length]
-set pair_units {
-    A {SENSE TAIL D1}
-    B {VCM TAIL D2}
-    D {TAIL TAIL TAIL}
-}
-foreach pattern {DABBAABBAD DBAABBAABD} {
-    set units [lmap letter [split $pattern ""] {dict get $pair_units $letter}]
-    set y [place::row $cell TAIL $units 0 $y]
-}
-
 # SPINES
 set ports {SENSE EXC VCV AOUT VCM VREF PHI1 PHI1D PHI2 IB VDD VSS}
 set inner {PLATE TAIL D1 D2 Z PHI1_B RST_G PHI1D_B PHI1D_T PHI2_B PHI2_T}
 set spine_right [place::spines [concat $ports $inner]]
 
 # CAPACITORS
-set top [expr {$y + 20}]
-set x [expr {$spine_right + 6}]
-set array_top [place::cap_array $cvc $x 0]
-
 lassign [netlist::size $cvc XCF0] unit_width unit_length
 foreach name [concat [netlist::matching $cvc XCF*] [netlist::matching $cvc XCR*]] {
     if {$name ne "XCRT" && [netlist::size $cvc $name] ne [list $unit_width $unit_length]} {
         error "$name is not the Cf unit"
     }
 }
+set x [expr {$spine_right + 6}]
+set array_top [place::cap_array $cvc $x 0]
 
 set names [netlist::matching $opamp XCC*]
 set block_top [place::cap_block $opamp $names Z AOUT $x [expr {$array_top + 12}]]

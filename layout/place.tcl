@@ -24,6 +24,8 @@ proc place::rect {layer x1 y1 x2 y2} {
 }
 
 proc place::centred {x y width height} {
+    set x [grid $x]
+    set y [grid $y]
     set half_width [expr {$width / 2.0}]
     set half_height [expr {$height / 2.0}]
     box values [um [expr {$x - $half_width}]] [um [expr {$y - $half_height}]] \
