@@ -122,10 +122,10 @@ proc place::read_shapes {name path} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * 0.005}}]
+            dict lappend rects $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value / 200.0}}]
         }
         if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            set bbox [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * 0.005}}]
+            set bbox [lmap value [list $x1 $y1 $x2 $y2] {expr {$value / 200.0}}]
         }
     }
 
