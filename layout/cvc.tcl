@@ -15,7 +15,7 @@ set opamp [netlist::read [file join $root cells opamp.spice]]
 load cvc -silent
 place::begin cvc [file join $out cells]
 
-# SWITCHES, RESET AND DRIVERS
+# SWITCHES AND DRIVERS
 # Nets as drain gate source body, in SPICE node order.
 set switches {
     XEXR {EXC PHI1D_B VREF VREF}
@@ -76,7 +76,7 @@ foreach pattern {DABBAABBAD DBAABBAABD} {
 }
 
 # RESET SWITCH
-# Its own row just above the pair, beside the SENSE spine and the array's SENSE bus
+# Its own row beside the input pair, with short tracks to the SENSE and VCV spines
 lassign [netlist::size $cvc XRST] width length
 set cell [place::mos sky130_fd_pr__nfet_01v8 $width $length]
 set y [place::row $cell VSS {{RST_G SENSE VCV}} 0 $y]
