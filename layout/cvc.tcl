@@ -124,8 +124,11 @@ set y [place::row $cell VSS {{Z D2}} 0 $y]
 
 # SPINES
 set ports {SENSE EXC VCV AOUT VCM VREF PHI1 PHI1D PHI2 IB VDD VSS}
-set inner {PLATE TAIL D1 D2 Z PHI1_B RST_G PHI1D_B PHI1D_T PHI2_B PHI2_T}
-set spine_right [place::spines [concat $ports $inner]]
+set inner {
+    PLATE PLATE PHI1_B PHI1_B RST_G RST_G PHI1D_B PHI1D_B PHI1D_T PHI1D_T
+    PHI2_B PHI2_B PHI2_T PHI2_T TAIL XA_TAIL D1 XA_D1 D2 XA_D2 Z XA_Z
+}
+set spine_right [place::spines [concat $ports [dict keys $inner]]]
 
 # CAPACITORS
 lassign [netlist::size $cvc XCF0] unit_width unit_length
@@ -142,6 +145,6 @@ set block_top [place::cap_block $opamp $names Z AOUT $x [expr {$array_top + 12}]
 set names [netlist::matching $opamp XCL*]
 place::cap_block $opamp $names AOUT VSS $x [expr {$block_top + 12}]
 
-place::finish $ports
+place::finish $ports $inner
 gds write [file join $out cvc.gds]
 quit -noprompt

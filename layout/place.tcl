@@ -511,8 +511,10 @@ proc place::cap_block {devices names top_net bottom_net x0 y0} {
     return [expr {$bus + 1.0}]
 }
 
-# ROUTES AND PORTS
-proc place::finish {ports} {
+# ROUTES AND LABELS
+# Ports are numbered in the order given. Inner nets get plain labels, named as
+# signoff flattens them, so that a bench can probe them even when a fault breaks LVS.
+proc place::finish {ports inner} {
     variable tracks
     variable straps
     variable spine_x
@@ -568,5 +570,11 @@ proc place::finish {ports} {
         label $net c m4
         port make $index
         incr index
+    }
+    foreach {net name} $inner {
+        set spine [dict get $spine_x $net]
+        set high [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.5}]
+        rect m4 [expr {$spine - 0.4}] [expr {$high - 1.0}] [expr {$spine + 0.4}] $high
+        label $name c m4
     }
 }
