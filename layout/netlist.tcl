@@ -77,7 +77,7 @@ proc netlist::size {devices name} {
     return [list [netlist::number [dict get $params w]] [netlist::number [dict get $params l]]]
 }
 
-# Instance names in file order that match a glob, such as XCF*
+# Instance names that match a glob, such as XCF*, in dictionary order
 proc netlist::matching {devices pattern} {
     set names [lsearch -all -inline -glob [dict keys $devices] [string toupper $pattern]]
     return [lsort -dictionary $names]
