@@ -7,10 +7,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
+CROSSINGS := ss_high_vdd ff_low_vdd ss_low_rc ff_high_rc
+CROSSING_BENCHES := startup pm_cvc pm_sca comparator settling \
+  $(if $(shell grep -s -x 'name = "dac"' signoff/seacdc.toml),dac)
+
 CTRL_V := build/ctrl/ctrl.v
 CTRL_SPICE := build/ctrl/ctrl.spice
 
-.PHONY: all views ctrl convert test tcltest signoff logic review-phi1d clean
+.PHONY: all views ctrl convert test tcltest signoff logic review-phi1d crossings clean
 
 all: views convert
 
@@ -48,6 +52,24 @@ test: views tcltest signoff
 # PHI1D switches at twice their width, at ss and ff
 review-phi1d:
 	set -o pipefail; tclsh benches/review/phi1d_width.tcl build/review/phi1d_width | tee build/review-phi1d.txt
+
+# Shortest bench of each block at the crossings of crossings/seacdc.toml, outside CI.
+# Every run goes on after a miss so that the summary is whole, and the target then fails.
+crossings:
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@set -o pipefail; { \
+	  echo "crossings on $$(git rev-parse HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+	  echo "benches: $(strip $(CROSSING_BENCHES))"; \
+	  status=0; \
+	  for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    $(SIGNOFF) sim crossings/seacdc.toml $$bench --corner $$corner --samples 0 -j 2 \
+	      --out build/crossings/$$bench.$$corner > $$log 2>&1; code=$$?; \
+	    grep -E "^(row|$$bench) " $$log || echo "$$bench $$corner: no figures"; \
+	    [ $$code = 0 ] || { echo "$$bench $$corner: signoff sim exited $$code, see $$log"; status=1; }; \
+	  done; done; \
+	  exit $$status; \
+	} | tee build/crossings.txt
 
 clean:
 	rm -rf build
