@@ -264,8 +264,12 @@ catch {
     }
     set term(cmp) [to_ff [expr {[seacdc::noise::integrate $freqs $psd] / $gain_squared}] 2]
 
+    # The top plate holds VCMC as sampled at r0, and the comparator meets VCMC again
+    # 4 to 32 us later, so the term is the difference of two samples. The divider's
+    # corner near 0.5 MHz (tau 0.3 us) leaves them uncorrelated, and the variance counts
+    # twice. Any correlation of this low-pass spectrum could only lower the figure.
     lassign [spectrum vcmc] freqs psd
-    set term(vcmc) [to_ff [seacdc::noise::integrate $freqs $psd] 2]
+    set term(vcmc) [to_ff [expr {2 * [seacdc::noise::integrate $freqs $psd]}] 2]
 } message
 foreach name {cvc vcm sca dac cmp vcmc} {
     if {![info exists term($name)] || ![seacdc::noise::is_number $term($name)]} {

@@ -129,6 +129,21 @@ test noise-3.11 {CDS with unequal lists fails} -body {
     seacdc::noise::integrate_cds {1 2 3} {1 1} $delay
 } -returnCodes error -result {3 frequencies against 2 densities}
 
+# Two samples of a first-order low-pass spectrum differ by 2 sigma^2 (1 - exp(-delay/tau)).
+proc first_order {corner} {
+    set freqs [log_grid 1.0 9 20]
+    set psd [lmap freq $freqs {expr {1e-16 / (1 + ($freq / $corner) ** 2)}}]
+    expr {[seacdc::noise::integrate_cds $freqs $psd 4e-6] / [seacdc::noise::integrate $freqs $psd]}
+}
+
+test noise-3.12 {samples 4 us apart with tau 0.28 us count twice} -body {
+    first_order 5.6e5
+} -match within -result {2 1e-3}
+
+test noise-3.13 {samples 4 us apart with tau 160 us nearly cancel} -body {
+    first_order 1e3
+} -match within -result [list [expr {2 * (1 - exp(-2 * acos(-1) * 1e3 * 4e-6))}] 1e-2]
+
 # SUMMARY
 test noise-4.1 {root sum of squares} {
     seacdc::noise::rss {3 4}
