@@ -8,11 +8,42 @@ proc seacdc::transfer::is_number {text} {
 
 # Leading zeros are read as decimal, where expr would take 015 as octal.
 proc seacdc::transfer::decimal {text} {
-    if {![regexp {^[-+]?[0-9]+$} $text]} {
+    if {![regexp {^([-+]?)0*([0-9]+)$} $text -> sign digits]} {
         return -code error "\"$text\" is not an integer"
     }
-    scan $text %d value
-    return $value
+    return [expr {$sign eq "-" ? -$digits : $digits}]
+}
+
+# A plain decimal number as {integer places}, its value being integer / 10^places,
+# so that 112.25 is {11225 2}. Hex, octal, exponents and blanks are refused.
+proc seacdc::transfer::fixed {text} {
+    if {![regexp {^([-+]?)([0-9]+)(?:\.([0-9]+))?$} $text -> sign whole fraction]} {
+        return -code error "\"$text\" is not a plain decimal number"
+    }
+    set digits [string trimleft $whole$fraction 0]
+    if {$digits eq ""} {
+        set digits 0
+    }
+    return [list [expr {$sign eq "-" ? -$digits : $digits}] [string length $fraction]]
+}
+
+# Plain decimal numbers as integers on one scale, in order.
+proc seacdc::transfer::scaled {values what} {
+    set pairs {}
+    set places 0
+    set index 0
+    foreach value $values {
+        if {[catch {fixed $value} pair]} {
+            error "$what $index: $pair"
+        }
+        lappend pairs $pair
+        set places [tcl::mathfunc::max $places [lindex $pair 1]]
+        incr index
+    }
+    return [lmap pair $pairs {
+        lassign $pair integer own
+        expr {$integer * 10 ** ($places - $own)}
+    }]
 }
 
 proc seacdc::transfer::integers {codes} {
@@ -77,14 +108,17 @@ proc seacdc::transfer::read_record {path} {
             error "$where: expected \"pressure code\", got \"$line\""
         }
         lassign $fields pressure code
-        if {![is_number $pressure]} {
-            error "$where: pressure \"$pressure\" is not a number"
+        if {[catch {fixed $pressure}]} {
+            error "$where: pressure \"$pressure\" is not a plain decimal number"
         }
         if {[catch {decimal $code} value] || $value < 0 || $value > 255} {
             error "$where: code \"$code\" is not an integer from 0 to 255"
         }
-        if {[llength $points] > 0 && $pressure <= [lindex $points end 0]} {
-            error "$where: pressure $pressure does not increase"
+        if {[llength $points] > 0} {
+            lassign [scaled [list [lindex $points end 0] $pressure] pressure] previous current
+            if {$current <= $previous} {
+                error "$where: pressure $pressure does not increase"
+            }
         }
         lappend points [list $pressure $value]
     }
@@ -96,22 +130,37 @@ proc seacdc::transfer::read_record {path} {
 }
 
 # LINEARITY
-# Deviations of integer codes from the endpoint line are multiples of
-# 1/(N-1) LSB, so they are kept as integers scaled by N-1. A floating-point
-# line can put an INL of exactly 1.0 LSB at 1.0000000000000284.
-proc seacdc::transfer::inl_tenths {codes} {
+# The endpoint line runs through the first and last points against the inputs.
+# Inputs are scaled to integers and each deviation is kept as a fraction of
+# integers, because a floating-point line can put an INL of exactly 1.0 LSB at
+# 1.0000000000000284. Each deviation is rounded to tenths, half away from zero.
+proc seacdc::transfer::inl_tenths {count inputs codes} {
+    if {[catch {decimal $count} count] || $count < 2} {
+        error "count must be an integer of at least 2"
+    }
+    foreach what {inputs codes} {
+        if {[llength [set $what]] != $count} {
+            error "[llength [set $what]] $what given, count is $count"
+        }
+    }
+    set inputs [scaled $inputs input]
     set codes [integers $codes]
-    set span [expr {[llength $codes] - 1}]
+    for {set index 1} {$index < $count} {incr index} {
+        if {[lindex $inputs $index] <= [lindex $inputs $index-1]} {
+            error "input $index does not increase"
+        }
+    }
+
     set first [lindex $codes 0]
     set rise [expr {[lindex $codes end] - $first}]
+    set start [lindex $inputs 0]
+    set run [expr {[lindex $inputs end] - $start}]
 
     set worst 0
-    set index 0
-    foreach code $codes {
-        set scaled [expr {10 * (($code - $first) * $span - $rise * $index)}]
-        set tenths [expr {(2 * abs($scaled) + $span) / (2 * $span)}]
+    foreach input $inputs code $codes {
+        set scaled [expr {10 * (($code - $first) * $run - $rise * ($input - $start))}]
+        set tenths [expr {(2 * abs($scaled) + $run) / (2 * $run)}]
         set worst [tcl::mathfunc::max $worst $tenths]
-        incr index
     }
     return $worst
 }
