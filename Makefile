@@ -10,6 +10,10 @@ CORNER ?= tt
 CROSSINGS := ss_high_vdd ff_low_vdd ss_low_rc ff_high_rc
 CROSSING_BENCHES := startup pm_cvc pm_sca comparator settling \
   $(if $(shell grep -s -x 'name = "dac"' signoff/seacdc.toml),dac)
+# With low MIM the code range ends near 103 kPa and 130 kPa drives VCV into VDD,
+# so settling runs there once more at the top of the range.
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addprefix $(bench):,$(CROSSINGS))) \
+  settling:ss_low_rc:pkpa=103
 
 CTRL_V := build/ctrl/ctrl.v
 CTRL_SPICE := build/ctrl/ctrl.spice
@@ -61,13 +65,14 @@ crossings:
 	  echo "crossings on $$(git rev-parse HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
 	  echo "benches: $(strip $(CROSSING_BENCHES))"; \
 	  status=0; \
-	  for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	    log=build/crossings/$$bench.$$corner.log; \
-	    $(SIGNOFF) sim crossings/seacdc.toml $$bench --corner $$corner --samples 0 -j 2 \
-	      --out build/crossings/$$bench.$$corner > $$log 2>&1; code=$$?; \
-	    grep -E "^(row|$$bench) " $$log || echo "$$bench $$corner: no figures"; \
-	    [ $$code = 0 ] || { echo "$$bench $$corner: signoff sim exited $$code, see $$log"; status=1; }; \
-	  done; done; \
+	  for run in $(CROSSING_RUNS); do \
+	    IFS=: read bench corner at <<< "$$run"; \
+	    name=$$bench.$$corner$${at:+.$$at}; log=build/crossings/$$name.log; \
+	    $(SIGNOFF) sim crossings/seacdc.toml $$bench --corner $$corner $${at:+--at $$at} --samples 0 -j 2 \
+	      --out build/crossings/$$name > $$log 2>&1; code=$$?; \
+	    grep -E "^(row|$$bench) " $$log || echo "$$bench $$corner $$at: no figures"; \
+	    [ $$code = 0 ] || { echo "$$bench $$corner $$at: signoff sim exited $$code, see $$log"; status=1; }; \
+	  done; \
 	  exit $$status; \
 	} | tee build/crossings.txt
 
