@@ -67,11 +67,11 @@ crossings:
 	  status=0; \
 	  for run in $(CROSSING_RUNS); do \
 	    IFS=: read bench corner at <<< "$$run"; \
-	    name=$$bench.$$corner$${at:+.$$at}; log=build/crossings/$$name.log; \
+	    name=$$bench.$$corner$${at:+.$$at}; label="$$bench $$corner$${at:+ $$at}"; log=build/crossings/$$name.log; \
 	    $(SIGNOFF) sim crossings/seacdc.toml $$bench --corner $$corner $${at:+--at $$at} --samples 0 -j 2 \
 	      --out build/crossings/$$name > $$log 2>&1; code=$$?; \
-	    grep -E "^(row|$$bench) " $$log || echo "$$bench $$corner $$at: no figures"; \
-	    [ $$code = 0 ] || { echo "$$bench $$corner $$at: signoff sim exited $$code, see $$log"; status=1; }; \
+	    grep -E "^(row|$$bench) " $$log || echo "$$label: no figures"; \
+	    [ $$code = 0 ] || { echo "$$label: signoff sim exited $$code, see $$log"; status=1; }; \
 	  done; \
 	  exit $$status; \
 	} | tee build/crossings.txt
