@@ -7,6 +7,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
+CROSSINGS := ss_high_vdd ff_low_vdd ss_low_rc ff_high_rc
+CROSSING_BENCHES := startup pm_cvc pm_sca comparator settling \
+  $(if $(shell grep -s -x 'name = "dac"' signoff/seacdc.toml),dac)
+# With low MIM the code range ends near 103 kPa and 130 kPa drives VCV into VDD,
+# so settling runs there once more at the top of the range.
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addprefix $(bench):,$(CROSSINGS))) \
+  settling:ss_low_rc:pkpa=103
+
 CTRL_V := build/ctrl/ctrl.v
 CTRL_VVP := build/cosim/ctrl.vvp
 CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -14,7 +22,7 @@ LAYOUT_GDS := build/layout/cvc.gds
 LAYOUT_SOURCES := layout/cvc.tcl layout/place.tcl layout/netlist.tcl cells/cvc.spice cells/opamp.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all views ctrl layout layout-picture convert test tcltest signoff logic review-phi1d clean
+.PHONY: all views ctrl layout layout-picture convert test tcltest signoff logic review-phi1d crossings clean
 
 all: views convert
 
@@ -70,6 +78,25 @@ test: views tcltest signoff
 # PHI1D switches at twice their width, at ss and ff
 review-phi1d:
 	set -o pipefail; tclsh benches/review/phi1d_width.tcl build/review/phi1d_width | tee build/review-phi1d.txt
+
+# Shortest bench of each block at the crossings of crossings/seacdc.toml, outside CI.
+# Every run goes on after a miss so that the summary is whole, and the target then fails.
+crossings:
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@set -o pipefail; { \
+	  echo "crossings on $$(git rev-parse HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+	  echo "benches: $(strip $(CROSSING_BENCHES))"; \
+	  status=0; \
+	  for run in $(CROSSING_RUNS); do \
+	    IFS=: read bench corner at <<< "$$run"; \
+	    name=$$bench.$$corner$${at:+.$$at}; label="$$bench $$corner$${at:+ $$at}"; log=build/crossings/$$name.log; \
+	    $(SIGNOFF) sim crossings/seacdc.toml $$bench --corner $$corner $${at:+--at $$at} --samples 0 -j 2 \
+	      --out build/crossings/$$name > $$log 2>&1; code=$$?; \
+	    grep -E "^(row|$$bench) " $$log || echo "$$label: no figures"; \
+	    [ $$code = 0 ] || { echo "$$label: signoff sim exited $$code, see $$log"; status=1; }; \
+	  done; \
+	  exit $$status; \
+	} | tee build/crossings.txt
 
 clean:
 	rm -rf build
