@@ -42,30 +42,45 @@ set vref [corner_value VREF {^\s*\.param\s+vref\s*=\s*(\S+)}]
 set temperature [corner_value TEMP {^\s*\.temp\s+(\S+)}]
 
 # CAPACITOR COPIES
-# Each capacitor that sets a gain is copied from its cell, with its nodes renamed,
-# so the measured values follow the cell files.
-proc mim_copies {cell from to prefix renames} {
-    global root
+# Each capacitor that sets a gain is copied from the netlist that is simulated, with
+# its nodes renamed, so the measured values follow the cells. For the drawn converter
+# that is its extraction, whose wiring capacitance between the same two nets is
+# copied too.
+proc capacitor_copies {path cell from to prefix renames} {
     set copies {}
-    foreach line [split [read_text [file join $root cells $cell.spice]] \n] {
-        if {![regexp -nocase {^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__cap_mim_m3_1\s+[^$]*)} \
-                $line -> name top bottom rest]} {
+    set inside 0
+    foreach line [split [read_text $path] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set inside [string equal -nocase $name $cell]
             continue
         }
-        if {[string equal -nocase $top $from] && [string equal -nocase $bottom $to]} {
-            lappend copies "X$prefix$name [dict get $renames $from] [dict get $renames $to] [string trim $rest]"
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $line]} {
+            set inside 0
+        } elseif {[regexp -nocase {^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__cap_mim_m3_1\s+[^$]*)} \
+                $line -> name top bottom rest]} {
+            if {[string equal -nocase $top $from] && [string equal -nocase $bottom $to]} {
+                lappend copies "X$prefix$name [dict get $renames $from] [dict get $renames $to] [string trim $rest]"
+            }
+        } elseif {[regexp -nocase {^\s*(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name first second value]} {
+            if {[string equal -nocase "$first $second" "$from $to"] || [string equal -nocase "$second $first" "$from $to"]} {
+                lappend copies "C$prefix$name [dict get $renames $from] [dict get $renames $to] $value"
+            }
         }
     }
     if {[llength $copies] == 0} {
-        error "no MIM capacitor from $from to $to in cells/$cell.spice"
+        error "no MIM capacitor from $from to $to in $cell of $path"
     }
     return $copies
 }
 
-set feedback [mim_copies cvc SENSE VCV cf {SENSE cf_top VCV 0}]
-set reference [mim_copies cvc SENSE PLATE cr {SENSE cr_top PLATE 0}]
-set input [mim_copies sca SUM VCV ca {SUM ca_top VCV 0}]
-set back [mim_copies sca SUM PLATE cb {SUM cb_top PLATE 0}]
+set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+set feedback [capacitor_copies $netlist cvc SENSE VCV cf {SENSE cf_top VCV 0}]
+set reference [capacitor_copies $netlist cvc SENSE PLATE cr {SENSE cr_top PLATE 0}]
+set input [capacitor_copies [file join $root cells sca.spice] sca SUM VCV ca {SUM ca_top VCV 0}]
+set back [capacitor_copies [file join $root cells sca.spice] sca SUM PLATE cb {SUM cb_top PLATE 0}]
 
 # DECK
 proc deck_text {} {
@@ -74,9 +89,7 @@ proc deck_text {} {
     lappend lines ".include \"$::env(SIGNOFF_HEADER)\""
     lappend lines ".include \"$::env(SIGNOFF_NETLIST)\""
     lappend lines ".include \"$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\""
-    foreach file {cells/cvc.spice cells/sca.spice} {
-        lappend lines ".include \"[file join $root $file]\""
-    }
+    lappend lines ".include \"[file join $root cells sca.spice]\""
     lappend lines ".option sparse" ""
 
     lappend lines "* SUPPLIES"
@@ -92,7 +105,7 @@ proc deck_text {} {
     lappend lines "xcvc sense exc vcv vcv vcm vref_cvc phi1 phi1d phi2 ib_cvc vdd 0 cvc"
     lappend lines "csensor exc sense {5.19p + 55f*$pressure}" "cexcpad exc 0 2p" "csensepad sense 0 2p"
     lappend lines "rhold sense vcv 10g noisy=0"
-    foreach line [mim_copies sca SUM VCV load {SUM 0 VCV vcv}] {
+    foreach line [capacitor_copies [file join $root cells sca.spice] sca SUM VCV load {SUM 0 VCV vcv}] {
         lappend lines $line
     }
     lappend lines ""
@@ -116,8 +129,8 @@ proc deck_text {} {
     lappend lines "* the middle of its range, and the DAC cell samples it."
     lappend lines "icam ib_am 0 5u" "rrefam vrefs vref_am 10" "vset vset 0 {-vref/4}"
     lappend lines "xamp vcm sum_am vx_am ib_am vdd 0 opamp"
-    foreach line [concat [mim_copies sca SUM VCV am {SUM sum_am VCV vcm}] \
-                        [mim_copies sca SUM PLATE am {SUM sum_am PLATE vx_am}]] {
+    foreach line [concat [capacitor_copies [file join $root cells sca.spice] sca SUM VCV am {SUM sum_am VCV vcm}] \
+                        [capacitor_copies [file join $root cells sca.spice] sca SUM PLATE am {SUM sum_am PLATE vx_am}]] {
         lappend lines $line
     }
     lappend lines "rfbam vx_am sum_am 10g noisy=0" "rsetam vset sum_am 10g noisy=0"

@@ -32,7 +32,7 @@ proc deck_text {} {
     set lines [list "* seacdc transfer, one pressure a frame"]
     lappend lines ".include \"[file normalize $::env(SIGNOFF_HEADER)]\""
     lappend lines ".include \"[file normalize $::env(SIGNOFF_NETLIST)]\""
-    foreach file {cells/cvc.spice cells/sca.spice cells/seacdc.spice benches/ctrl_cosim.sp benches/fixture.sp} {
+    foreach file {cells/sca.spice cells/seacdc.spice benches/ctrl_cosim.sp benches/fixture.sp} {
         set path [file join $root $file]
         if {![file exists $path]} {
             error "missing $path"
