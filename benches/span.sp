@@ -1,9 +1,9 @@
-span: converter and difference amplifier at 98 and 132 kPa
+span: converter and difference amplifier at 120 and 126 kPa, extrapolated to code zero and full scale
 .include cells/opamp.spice
 .include cells/cvc.spice
 .include cells/sca.spice
 
-.param pkpa=98
+.param pkpa=120
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -38,27 +38,56 @@ xdac vx 0 sky130_fd_pr__cap_mim_m3_1 w=45.11 l=45.11
 
 .control
 set num_threads=1
-save v(vx) v(vrefs) v(vcv)
+save v(vx) v(vrefs) v(vcv) v(vdd) v(sense) v(xsca.sum)
 let code = vector(2)
+let sense_input = vector(2)
+let summing_input = vector(2)
+let good = 1
 let index = 0
-foreach pressure 98 132
+foreach pressure 120 126
   alterparam pkpa = $pressure
   reset
   tran 20n 62.5u
   meas tran vx_r0 find v(vx) at=62u
+  meas tran vcv_r0 find v(vcv) at=62u
   meas tran vref_r0 find v(vrefs) at=62u
+  meas tran supply find v(vdd) at=62u
+  meas tran sense_r0 find v(sense) at=62u
+  meas tran sum_r0 find v(xsca.sum) at=62u
+  let margin = min(min(vcv_r0, supply - vcv_r0), min(vx_r0, supply - vx_r0))
+  if margin < 0.05
+    let good = 0
+    echo "error: at $pressure kPa VCV is $&vcv_r0 V and VX $&vx_r0 V, at a rail"
+  end
   let code[index] = 512*(vref_r0 - vx_r0)/vref_r0
+  let sense_input[index] = sense_r0
+  let summing_input[index] = sum_r0
   let index = index + 1
 end
-let slope = code[1] - code[0]
-let zero_kpa = 98 - code[0]*34/slope
-let full_kpa = 98 + (256 - code[0])*34/slope
-let code_98 = code[0]
-let code_132 = code[1]
-echo "code_real_98 = $&code_98"
-echo "code_real_132 = $&code_132"
-echo "zero_kpa = $&zero_kpa"
-echo "full_kpa = $&full_kpa"
+
+* RAIL CHECK
+* An op-amp that clips loses its gain, so its inverting input follows the sensor
+* (about 10 mV for 6 kPa at SENSE). With gain it moves by tens of microvolts.
+let sense_move = abs(sense_input[1] - sense_input[0])*1e3
+let sum_move = abs(summing_input[1] - summing_input[0])*1e3
+echo "sense_move_mv = $&sense_move"
+echo "sum_move_mv = $&sum_move"
+if (sense_move > 0.1) | (sum_move > 0.1)
+  let good = 0
+  echo "error: an op-amp input moved between 120 and 126 kPa, so an output clipped"
+end
+
+let slope = (code[1] - code[0])/6
+let code_120 = code[0]
+let code_126 = code[1]
+echo "code_real_120 = $&code_120"
+echo "code_real_126 = $&code_126"
+if good
+  let zero_kpa = 120 - code[0]/slope
+  let full_kpa = 120 + (256 - code[0])/slope
+  echo "zero_kpa = $&zero_kpa"
+  echo "full_kpa = $&full_kpa"
+end
 rusage time
 .endc
 .end

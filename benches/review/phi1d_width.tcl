@@ -61,14 +61,14 @@ foreach {corner setting} $corners {
             exit 1
         }
         write_file [file join $folder ${corner}_$variant.log] $log
-        foreach pressure {98 132} {
+        foreach pressure {120 126} {
             if {![regexp -line "^code_real_$pressure = (\\S+)" $log -> code($corner,$variant,$pressure)]} {
                 puts stderr "phi1d_width: no code_real_$pressure at $corner $variant"
                 exit 1
             }
         }
     }
-    foreach pressure {98 132} {
+    foreach pressure {120 126} {
         set shift [expr {abs($code($corner,wider,$pressure) - $code($corner,design,$pressure))}]
         puts [format "shift_%s_%s_lsb = %.4f" $corner $pressure $shift]
         set worst [expr {max($worst, $shift)}]
