@@ -1,83 +1,94 @@
 pm_sca: difference-amplifier op-amp in its autozero and amplify loops
+.include cells/bias.spice
 .include cells/opamp.spice
+.include cells/cvc.spice
+.include cells/sca.spice
+.include cells/dac.spice
+.include cells/comparator.spice
 
-* The loop is broken at the op-amp output by Tian's method: a zero-volt series source
-* and a zero-amp shunt source, each excited in its own .ac run, so the operating point
-* and both loadings stay as in the circuit. A source cannot be placed inside the sca
-* subcircuit, so each loop is rebuilt here from the opamp cell and the sca's own
-* devices (same sizes, switches held on or off at the phase levels).
+* Each loop is the difference-amplifier cell broken at its AOUT port by Tian's method:
+* a zero-volt series source and a zero-amp shunt source between AOUT and VX, each
+* excited in its own .ac run. The chain around it is as built, biased by its own bias
+* cell, with the converter driving VCV and the DAC on VX in the states of that phase.
 
-.param va=1 ia=0
+.param va=1 ia=0 pkpa=132
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 vdd vdd 0 {vdd}
 vrefs vrefs 0 {vref}
 rref vrefs vref 10
-vcm vcm 0 {vref/4}
-vcv vcv 0 {vref/4}
-ibz ibz 0 5u
-iba iba 0 5u
+vhigh high 0 {vdd}
 
-* AUTOZERO LOOP (AZ high)
-xaz vcm sumz outz ibz vdd 0 opamp
-viz vxz outz dc 0 ac {va}
-iiz 0 vxz dc 0 ac {ia}
-xcaz sumz vcv sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcbz sumz platez sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xswz vxz vdd sumz 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xprz platez 0 vref vref sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xponz platez 0 vxz 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xpopz platez vdd vxz vref sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-cw1z sumz 0 20f
-cw2z vxz 0 20f
-cw3z platez 0 20f
+* AUTOZERO LOOP
+* r1 to r3: AZ high, converter in reset, DAC converting.
+xbiasz vdd 0 vref high vcmz vcmcz ibcz ibsz ibkz bias
+vibz ibsz_cell ibsz 0
+xcvcz sensez excz vcvz vcvz vcmz vref high high 0 ibcz vdd 0 cvc
+csensorz excz sensez {5.19p + 55f*pkpa}
+cexcpadz excz 0 2p
+csensepadz sensez 0 2p
+xscaz vcvz vxz aoutz vcmz vref high ibsz_cell vdd 0 sca
+vprobez vxz aoutz dc 0 ac {va}
+iprobez 0 vxz dc 0 ac {ia}
+xdacz vxz vref vcmcz topz 0 0 0 0 0 0 0 0 0 vdd 0 dac
+xcmpz topz vcmcz cmpz ibkz vdd 0 comparator
+cloadz cmpz 0 5f
 
-* AMPLIFY LOOP (AZ low, DAC on VX)
-* The summing node has no DC path here. A servo through 10 Gohm sets VX to 0.9 V and is
-* filtered below 1 nHz, so it is open at every analysis frequency.
-xaa vcm suma outa iba vdd 0 opamp
-via vxa outa dc 0 ac {va}
-iia 0 vxa dc 0 ac {ia}
-xcaa suma vcv sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcba suma platea sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xswa vxa 0 suma 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpra platea vdd vref vref sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpona platea vdd vxa 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xpopa platea 0 vxa vref sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-cw1a suma 0 20f
-cw2a vxa 0 20f
-cw3a platea 0 20f
-xdac vxa 0 sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5 $ 4.9 pF, the dac cell at VX
-rfa vxa vxfa 1e9
-cfa vxfa 0 1
-esa vsa 0 vol='v(vcm) + 100*(v(vxfa) - 0.9)'
-rsa vsa suma 1e10
+* AMPLIFY LOOP
+* r8 to r0: AZ low, converter in transfer, DAC sampling VX, so VX carries the whole
+* array. SENSE and the summing node have no DC path here. Servos through 10 Gohm set
+* VCV to VCM and VX to 0.9 V, where the output switch conducts least, and are filtered
+* below 1 nHz, so they are open at every analysis frequency.
+xbiasa vdd 0 vref high vcma vcmca ibca ibsa ibka bias
+viba ibsa_cell ibsa 0
+xcvca sensea exca vcva vcva vcma vref 0 0 high ibca vdd 0 cvc
+csensora exca sensea {5.19p + 55f*pkpa}
+cexcpada exca 0 2p
+csensepada sensea 0 2p
+xscaa vcva vxa aouta vcma vref 0 ibsa_cell vdd 0 sca
+vprobea vxa aouta dc 0 ac {va}
+iprobea 0 vxa dc 0 ac {ia}
+xdaca vxa vref vcmca topa high 0 0 0 0 0 0 0 0 vdd 0 dac
+xcmpa topa vcmca cmpa ibka vdd 0 comparator
+cloada cmpa 0 5f
+rfilterc vcva vcvfilterc 1e9
+cfilterc vcvfilterc 0 1
+eservoc servoc 0 vol='v(vcma) + 100*(v(vcvfilterc) - v(vcma))'
+rservoc servoc sensea 1e10
+rfiltera vxa vxfiltera 1e9
+cfiltera vxfiltera 0 1
+eservoa servoa 0 vol='v(vcma) + 100*(v(vxfiltera) - 0.9)'
+rservoa servoa xscaa.sum 1e10
 
 .control
 set num_threads=1
 op
-let tail_vds_mv = 1000*(v(vdd) - v(xaa.tail))
-let vx_amplify = v(vxa)
+let tail_vds_mv = 1000*(v(vdd) - v(xscaa.xa.tail))
+let bias_autozero_ua = 1e6*i(vibz)
+let bias_amplify_ua = 1e6*i(viba)
+let vx_amplify_v = v(vxa)
 echo "tail_vds_mv = $&tail_vds_mv"
-echo "vx_amplify_v = $&vx_amplify"
+echo "bias_autozero_ua = $&bias_autozero_ua"
+echo "bias_amplify_ua = $&bias_amplify_ua"
+echo "vx_amplify_v = $&vx_amplify_v"
 
 ac dec 20 0.1 1g
 let vz = v(vxz)
-let iz = i(viz)
+let iz = i(vprobez)
 let vam = v(vxa)
-let iam = i(via)
-set pu = $curplot
+let iam = i(vprobea)
+set first = $curplot
 
 alterparam va=0
 alterparam ia=1
 reset
 ac dec 20 0.1 1g
-let vz = {$pu}.vz
-let iz = {$pu}.iz
-let vam = {$pu}.vam
-let iam = {$pu}.iam
-let tz = -1/(1-1/(2*(iz*v(vxz)-vz*i(viz))+vz+i(viz)))
-let ta = -1/(1-1/(2*(iam*v(vxa)-vam*i(via))+vam+i(via)))
+let vz = {$first}.vz
+let iz = {$first}.iz
+let vam = {$first}.vam
+let iam = {$first}.iam
+let tz = -1/(1-1/(2*(iz*v(vxz)-vz*i(vprobez))+vz+i(vprobez)))
+let ta = -1/(1-1/(2*(iam*v(vxa)-vam*i(vprobea))+vam+i(vprobea)))
 let tzdb = db(tz)
 let tadb = db(ta)
 let tzph = 180/pi*cph(tz)
