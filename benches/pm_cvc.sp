@@ -11,7 +11,7 @@ pm_cvc: converter op-amp in its reset and transfer loops
 * own .ac run. The chain around it is as built, biased by its own bias cell, with the
 * difference amplifier on VCV and the DAC on VX in the states of that phase.
 
-.param va=1 ia=0 pkpa=132
+.param va=1 ia=0 pkpa=132 level=0.675
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -37,8 +37,8 @@ cloadr cmpr 0 5f
 * TRANSFER LOOP
 * f8 to r0: PHI2 high, difference amplifier amplifying, DAC sampling VX. SENSE and the
 * difference amplifier's summing node have no DC path here. Servos through 10 Gohm
-* set VCV and VX to the middle of their ranges and are filtered below 1 nHz, so they
-* are open at every analysis frequency.
+* set VCV (middle of its range, then each end for the gain) and VX, and are filtered
+* below 1 nHz, so they are open at every analysis frequency.
 xbiast vdd 0 vref high vcmt vcmct ibct ibst ibkt bias
 vibt ibct_cell ibct 0
 xcvct senset exct vcvt aoutt vcmt vref 0 0 high ibct_cell vdd 0 cvc
@@ -53,7 +53,7 @@ xcmpt topt vcmct cmpt ibkt vdd 0 comparator
 cloadt cmpt 0 5f
 rfiltert vcvt vcvfiltert 1e9
 cfiltert vcvfiltert 0 1
-eservot servot 0 vol='v(vcmt) + 100*(v(vcvfiltert) - 0.675)'
+eservot servot 0 vol='v(vcmt) + 100*(v(vcvfiltert) - level)'
 rservot servot senset 1e10
 rfilterx vxt vxfilterx 1e9
 cfilterx vxfilterx 0 1
@@ -79,6 +79,14 @@ let vr = v(vcvr)
 let ir = i(vprober)
 let vt = v(vcvt)
 let it = i(vprobet)
+
+* OP-AMP GAIN
+* AOUT over the op-amp's own input, VCM less SENSE, read in the transfer loop while
+* the series source drives it, so no probe current loads the output.
+let gaindb = db(v(aoutt)/(v(vcmt) - v(senset)))
+meas ac gain_middle_db find gaindb at=10
+meas ac gain_10k find gaindb at=1e4
+let gbw_mhz = 1e4*10^(gain_10k/20)/1e6
 set first = $curplot
 
 alterparam va=0
@@ -99,7 +107,9 @@ meas ac ugfr when trdb=0
 meas ac phr find trph at=ugfr
 meas ac ugft when ttdb=0
 meas ac pht find ttph at=ugft
-meas ac transfer_gain_db find ttdb at=10
+meas ac loop_low_db find ttdb at=10
+let gbw_mhz = {$first}.gbw_mhz
+let gain_middle_db = {$first}.gain_middle_db
 let pm_reset_deg = 180 + phr
 let pm_transfer_deg = 180 + pht
 let ugf_reset_mhz = ugfr/1e6
@@ -112,8 +122,25 @@ echo "pm_reset_deg = $&pm_reset_deg"
 echo "pm_transfer_deg = $&pm_transfer_deg"
 echo "ugf_reset_mhz = $&ugf_reset_mhz"
 echo "ugf_transfer_mhz = $&ugf_transfer_mhz"
-echo "transfer_loop_gain_db = $&transfer_gain_db"
+echo "transfer_loop_gain_db = $&loop_low_db"
+echo "gbw_mhz = $&gbw_mhz"
 echo "pm_deg = $&pm"
+
+* GAIN OVER THE OUTPUT RANGE
+set lowest = $&gain_middle_db
+alterparam va=1
+alterparam ia=0
+foreach vcv 0.225 0.45 0.9 1.125
+  alterparam level = $vcv
+  reset
+  ac dec 10 1 100
+  let gaindb = db(v(aoutt)/(v(vcmt) - v(senset)))
+  meas ac level_gain_db find gaindb at=10
+  if level_gain_db < $lowest
+    set lowest = $&level_gain_db
+  end
+end
+echo "dc_gain_db = $lowest"
 rusage time
 .endc
 .end
