@@ -83,12 +83,10 @@ XCRT SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.52 l=5.40 $ trim
 XRST VCV RST_G SENSE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum size
 
 * EXCITATION SWITCHES
-* The VREF switches are PMOS in an n-well on VREF, sized at ss, 0 C, 1.62 V. The ground
-* switches are long NMOS, slowed to match them. EXC and the Cref plate move in antiphase,
-* and a ground switch six times faster than its partner pulled SENSE to -0.37 V at f8.
+* The VREF switches are PMOS in an n-well on VREF, sized at ss, 0 C, 1.62 V.
 XEXR EXC PHI1D_B VREF VREF sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ about 6 kohm at ss into 14.3 pF
-XEXG EXC PHI2_T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ EXC falls no faster than the plate rises through XPLR
-XPLG PLATE PHI1D_T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ the plate falls no faster than EXC rises through XEXR
+XEXG EXC PHI2_T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so EXC falls no faster than XPLR lifts the plate and SENSE stays above VSS
+XPLG PLATE PHI1D_T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so the plate falls no faster than XEXR lifts EXC
 XPLR PLATE PHI2_B VREF VREF sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ about 6 kohm at ss into 10.6 pF
 
 * GATE DRIVERS
