@@ -89,8 +89,8 @@ XRST VCV RST_G SENSE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.12
 * EXCITATION SWITCHES
 * The VREF switches are PMOS in an n-well on VREF, sized at ss, 0 C, 1.62 V.
 XEXR EXC PHI1D_B VREF VREF sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ about 6 kohm at ss into 14.3 pF
-XEXG EXC PHI2_T VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 1 kohm at ss
-XPLG PLATE PHI1D_T VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 1 kohm at ss
+XEXG EXC PHI2_T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so EXC falls no faster than XPLR lifts the plate and SENSE stays above VSS
+XPLG PLATE PHI1D_T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, so the plate falls no faster than XEXR lifts EXC
 XPLR PLATE PHI2_B VREF VREF sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ about 6 kohm at ss into 10.6 pF
 
 * GATE DRIVERS
