@@ -162,9 +162,11 @@ proc settling::converter {ports body area bias} {
 }
 
 # CHECK
-# Returns the error lines and the figures to print. error_mv is among the figures only
-# when the transfer came within tolerance of VREF (Cs - Cref)/Cf and EXC and the Cref
-# plate were at their driven levels at f7 and r0.
+# Returns the failed checks and the figures to print. When the transfer came within
+# tolerance of VREF (Cs - Cref)/Cf and EXC and the Cref plate were at their driven
+# levels, error_mv is VCV at r0 against its final value. Otherwise error_mv is the
+# largest miss at VCV, of the transfer against the capacitors or from a drive level,
+# so the row fails on a figure rather than on a missing one.
 proc settling::check {values capacitors} {
     variable transfer_tolerance
     variable level_tolerance
@@ -204,6 +206,11 @@ proc settling::check {values capacitors} {
         drive_error_mv [format %.3g [expr {$worst * 1e3}]]]
     if {[llength $errors] == 0} {
         lappend figures error_mv $vcv_r0_end
+    } else {
+        # A drive level off by dV moves VCV by up to dV (Cs + Cref)/Cf.
+        set drive_miss [expr {$worst * ($sensor + $reference) / $feedback}]
+        set miss [expr {1e3 * max(abs($transfer_step - $expected), $drive_miss)}]
+        lappend figures error_mv [format %.4g [expr {max($miss, $vcv_r0_end)}]]
     }
     return [list $errors $figures]
 }
@@ -233,7 +240,7 @@ proc settling::main {folder} {
         return 1
     }
     foreach line $errors {
-        puts "error: $line"
+        puts "failed check: $line"
     }
     foreach {name value} $figures {
         puts "$name = $value"

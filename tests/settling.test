@@ -50,10 +50,11 @@ proc run_log {args} {
     return $text
 }
 
+# Failed checks, and whether error_mv misses the row's 0.9 mV.
 proc checked {args} {
     set values [settling::figures [run_log {*}$args]]
     lassign [settling::check $values [converter_of $::netlist]] errors figures
-    return [list [llength $errors] [dict exists $figures error_mv]]
+    return [list [llength $errors] [expr {[dict get $figures error_mv] > 0.9}]]
 }
 
 # CAPACITORS
@@ -100,33 +101,33 @@ test settling-2.1 {transfer and levels as driven give error_mv} {
     list $errors [dict get $figures error_mv] [dict get $figures transfer_expected_v]
 } {{} 0.067 1.3612}
 
-test settling-2.2 {no transfer gives no error_mv} {
+test settling-2.2 {no transfer gives an error_mv that misses} {
     checked transfer_step_v 0.0
-} {1 0}
+} {1 1}
 
-test settling-2.3 {half the step gives no error_mv} {
+test settling-2.3 {half the step gives an error_mv that misses} {
     checked transfer_step_v 0.680625
-} {1 0}
+} {1 1}
 
-test settling-2.4 {step of the wrong sign gives no error_mv} {
+test settling-2.4 {step of the wrong sign gives an error_mv that misses} {
     checked transfer_step_v -1.36125
-} {1 0}
+} {1 1}
 
-test settling-2.5 {2.5% short gives no error_mv, 1.5% short does} {
+test settling-2.5 {2.5% short misses, 1.5% short passes the check} {
     list [checked transfer_step_v 1.3272] [checked transfer_step_v 1.3408]
-} {{1 0} {0 1}}
+} {{1 1} {0 0}}
 
 test settling-2.6 {cut ground and VREF switches leave EXC and the plate undriven at r0} {
     checked transfer_step_v 0.0 exc_r0_v 0.9 plate_r0_v 0.0
-} {3 0}
+} {3 1}
 
-test settling-2.7 {EXC 0.2 mV short of VREF at f7} {
+test settling-2.7 {EXC 0.2 mV short of VREF at f7 misses at VCV} {
     checked exc_f7_v 0.8998
-} {1 0}
+} {1 1}
 
-test settling-2.8 {plate 0.2 mV above ground at f7} {
+test settling-2.8 {plate 0.2 mV above ground at f7 misses at VCV} {
     checked plate_f7_v 0.0002
-} {1 0}
+} {1 1}
 
 # READING THE RUN
 test settling-3.1 {a garbled figure is refused} -body {
