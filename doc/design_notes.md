@@ -53,32 +53,62 @@ A first version of the noise bench measured Cf and Cref on a second instance of 
 ### Wrong DAC unit in the amplify-loop bench
 A 2 x 2 um MIM unit simulates at about 9.2 fF rather than 8 fF, so the DAC is 4.79 pF at its top plate and 4.89 pF at VX. The ratios of the array are not affected. The pm_sca bench had modelled the DAC load as 4.07 pF and now uses 4.9 pF.
 
+### The settling bench passed a converter that never transfers
+The settling row took VCV at r0 against VCV at 250 us and nothing else. With both PHI2 switches cut (XEXG gate on VSS, XPLR gate on VDD) VCV stayed at 0.225 V and the figure read 0.0008 mV at ss, 0 C and 0.07 mV at ss_rc, 85 C, so the row was met (the deck that `signoff sim signoff/seacdc.toml settling` writes, with the two gates changed).
+
+A check now runs after the deck (benches/settling.tcl). It adds up Cf and Cref from the converter's netlist as simulated, with the corner's MIM area and edge terms that the deck prints and any wiring capacitor between the same nets. VCV(r0) - VCV(f7) must come within 2% of VREF (Cs - Cref)/Cf, and EXC and the Cref plate within 0.1 mV of their driven levels at f7 and r0. On the extracted converter the transfer came within 0.28% at ss_rc and 85 C, where the expected step is smallest (0.161 V). A first version printed no error_mv when the check failed, and signoff then reported the planted fault as an error rather than a catch, so error_mv is now the largest miss at VCV (the transfer against the capacitors, or a drive level times (Cs + Cref)/Cf). Fault cut_phi2_switches now fails the settling row.
+
+### SENSE below VSS at the excitation edges
+The EXC ground switch (1/0.15 um, about 1 kohm) was about six times faster than the Cref plate's VREF switch (8/0.15 um PMOS, about 6 kohm), so SENSE fell to -0.367 V at f8 and -0.162 V at r1 at ss, 0 C. A pad's ESD diode would take charge from the summing node there. XEXG is now 0.42/2 um and XPLG 0.42/1 um, so the antiphase edges match. The settling bench runs on to the next r1 and row sense_dip holds SENSE at or above 0 V at every corner at 0 and 85 C: lowest 0.118 V (ss_low_rc, 85 C, extracted converter). The slower XPLG also raised the reset-loop margin, from 70.9 to 75.9 degrees at tt (schematic).
+
+### Phase-margin benches on copies with an ideal bias
+pm_cvc and pm_sca had rebuilt the loops from copies of the devices with an ideal 5 uA, while the bias cell gives 3.87 to 7.12 uA over the corners. Each loop is now the cell as built, broken at its AOUT port with Tian's probe, in a chain of bias cell, converter, difference amplifier, DAC and comparator set to that phase. With the old switches the new bench gave 70.94 degrees at tt, the same as the old one, and 67.6 degrees at ff_rc with 7.12 uA where the old bench gave 65.2 with 5 uA (schematic). Two traps were met. In the current-injection run the op-amp output carries the probe current, so gain read there came out as 1/beta, and the gain is read in the voltage-injection run. A vector named `sense` in the span deck took the node vector of the transient plot, so the vectors were renamed.
+
+### Half unit of the DAC short of half a code
+The new dac bench measured the half unit at 0.428 code at tt, because its middle node carries about 3 fF of switch junction and wire. The lower capacitor of the pair is now 2 x 2.7 um, a unit plus that 3 fF, which gives 0.488 to 0.509 code over every corner (row dac_half_unit).
+
+### Span measured outside the converter's range
+At ss_rc, 98 kPa put VCV at 0.004 V and the span figures were wrong. The span bench now measures at 120 and 126 kPa, extrapolates, and prints no figure when VCV or VX is within 50 mV of a rail or an op-amp input moves by more than 0.1 mV between the two pressures.
+
+## Crossings
+We ran the shortest bench of each block once, outside CI, at the crossings of the specification's ranges: ss devices at 1.98 V and 0 C (ss_high_vdd), ff devices at 1.62 V and 85 C (ff_low_vdd), ss devices with low resistors and MIM (ss_low_rc) and ff devices with high (ff_high_rc). `make crossings` runs them from crossings/seacdc.toml, which includes signoff/seacdc.toml and adds the corners that it lacks, and leaves build/crossings.txt. The run below is on commit dc5db40, with the converter extracted.
+
+| Row | Limit | ss_high_vdd | ff_low_vdd | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|
+| startup | at most 20 us | 8.95 | 8.82 | 9.03 | 8.73 |
+| startup_vcm | at most 60 uV | 16.0 | 13.2 | 8.8 | 16.3 |
+| pm_cvc | at least 55 deg | 78.1 | 74.4 | 72.7 | 79.5 |
+| pm_sca | at least 55 deg | 93.9 | 91.8 | 87.9 | 96.1 |
+| comparator_resolve | at most 3 us | 1.06 | 1.00 | 1.05 | 1.02 |
+| comparator_offset | at most 0.88 mV | 0.009 | 0.023 | 0.021 | 0.007 |
+| settling, 130 kPa | at most 0.9 mV | 0.045 | 0.047 | 272, missed | 0.038 |
+| settling, 103 kPa | at most 0.9 mV | 0.028 | 0.020 | 0.019 | 254, missed |
+| sense_dip | at least 0 V | 0.107 | 0.160 | 0.118 | 0.201 |
+| dac_half_unit | 0.47 to 0.53 | 0.498 | 0.501 | 0.489 | 0.508 |
+
+Every block works at every crossing. The two misses are the converter outside its code range, not a block failing. Low MIM shrinks Cref and Cf while the sensor stays the same, so at ss_low_rc the gain rises by about 14%, code zero moves to about 74 kPa and the range ends near 103 kPa, and 130 kPa drives VCV into VDD. High MIM moves code zero to about 123 kPa, so 103 kPa lies below the range at ff_high_rc. The chip applies no trim, and the span rows report this shift. We keep the low-MIM case as row settling_low_mim (103 kPa at ss_low_rc, 0 and 85 C), and ss_low_rc is a corner of signoff/seacdc.toml, so the rows without their own corners run there too.
+
 ## Run costs
-The logic dominates the cost of every whole-circuit run. The synthesised ctrl netlist has 84 kit cells and 1191 transistors, and the kit defines each device's model bins inside its subcircuit, so ngspice builds them for every instance. That setup takes about 28 s before the first time point, measured on the ctrl netlist alone (37 s of CPU, of which 9 s was analysis). Each time point then costs 40 to 50 ms, three quarters of it in device evaluation (from `rusage all` on a transfer run at tt: 15411 accepted time points, 73804 iterations, 315 s of 422 s in matrix load).
+With the logic as digital events a whole-circuit run is dominated by the analog blocks. The figures below are from `signoff run signoff/seacdc.toml` on commit dc5db40, the command that CI runs, on a machine with 8 CPUs, with the converter extracted in every bench that holds it. Analysis time is ngspice's own (`Total analysis time`), and wall time is from the first file of a bench's first run to the last file of its last run, so it includes waiting for a free CPU.
 
-A run therefore covers several frames in one ngspice process instead of one process a pressure. The convert bench converts 100, 130 and 100 kPa in consecutive frames (244 us simulated), and the transfer bench converts its 11 pressures in 11 consecutive frames (756 us). The sensor is stepped by bench switches early in PHI1, so no run repeats the setup.
+| Run | Simulated | Analysis CPU |
+|---|---|---|
+| convert at tt, ss, ff | 244 us, three frames | 36.7, 37.0, 39.4 s |
+| convert, five mismatch samples at tt | 244 us | 36.1 to 41.9 s |
+| transfer at tt, ss, ff | 756 us, eleven frames | 118.8, 117.5, 124.8 s |
+| transfer, three mismatch samples at tt | 756 us | 116.3 to 118.1 s |
 
-The figures below are from the CI run of `signoff run signoff/seacdc.toml` with the final settings (clock corners 0.1 ns apart, reltol=1e-4), on a machine with 8 CPUs, where signoff ran 8 simulations at once.
+| Bench | Runs | Wall time | Longest run | Analysis CPU, sum |
+|---|---|---|---|---|
+| transfer | 6 | 156 s | 126 s | 713 s |
+| convert | 8 | 185 s | 43 s | 304 s |
+| settling | 14 | 133 s | 22 s | 285 s |
+| noise | 6 | 39 s | 14 s | 62 s |
+| dac | 6 | 27 s | 8 s | 42 s |
+| pm_cvc | 6 | 24 s | 22 s | 10 s |
+| comparator | 5 | 11 s | 6 s | 19 s |
+| pm_sca | 6 | 19 s | 9 s | 10 s |
+| span | 3 | 9 s | 4 s | 5 s |
+| startup | 6 | 4 s | 1 s | under 1 s |
 
-| Run | Simulated | Time points | Analysis CPU (ngspice rusage) |
-|---|---|---|---|
-| convert at ss, 1.62 V, 0 C | 244 us, three frames | 12728 | 536 s |
-| convert at tt | 244 us | | 443 s |
-| transfer at tt | 756 us, eleven frames | 39104 | 1531 s |
-| transfer at ss | 756 us | | 1660 s |
-
-A whole-circuit run in the sense of the plan (start-up, one frame and eight more cycles, 116 us) therefore costs about 28 s of setup and about 250 s of analysis at ss, scaled from the convert run, against the plan's 30 s. We have not met that target.
-
-| Bench | Runs | Sum of run times | Longest run |
-|---|---|---|---|
-| transfer | 6 | 9517 s | 1665 s |
-| convert | 8 | 3949 s | 542 s |
-| noise | 5 | 120 s | 25 s |
-| settling | 4 | 93 s | 27 s |
-| comparator | 5 | 27 s | 8 s |
-| pm_cvc | 5 | 10 s | 2 s |
-| span | 3 | 10 s | 4 s |
-| startup | 5 | 5 s | 1 s |
-| pm_sca | 5 | 2 s | 1 s |
-
-The spec check took 2034 s (34 minutes) on 8 CPUs. On 2 CPUs the same work would take close to two hours, four times the 30 minutes that CI aims at, so the cost of the logic in the analog benches is the first thing to reduce.
+The spec check took 210 s and the two planted faults 43 s. The first build's transistor-level logic cost 536 s for a convert run at ss and 1660 s for a transfer at ss, and its spec check took 2034 s. The plan's 30 s for a run of start-up, one frame and eight more cycles (116 us) is now met for convert, at about 18 s scaled from the three-frame run. On 2 CPUs the 1450 s of analysis above should take about 13 minutes, inside the 30 minutes that CI aims at; that was not run here.
