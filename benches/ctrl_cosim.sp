@@ -1,7 +1,5 @@
-* ctrl as digital events: the synthesised gate netlist runs in Icarus inside ngspice,
-* and every signal that crosses into or out of it passes a kit cell on transistors.
-* The deck that includes this file defines the model logic (d_cosim), because the
-* path of the compiled netlist depends on where the project lies.
+* The including deck defines the model logic (d_cosim), because the path of the
+* compiled netlist depends on where the project lies.
 
 * The input bridges pass a crossing on after 1 ps. With their default 1 ns the event
 * can fall inside an analog step that Icarus has already been run through, which it

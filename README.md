@@ -17,28 +17,35 @@ The sensor and a 10.58 pF MIM reference take antiphase reference steps into one 
 
 ## Results
 
-Every figure below is from the schematic, with every analog block on transistors and the control logic as its synthesised sky130_fd_sc_hd netlist on the kit's transistor-level cells. They were made by `signoff run signoff/seacdc.toml` (the CI run of this build), whose table is left in build/signoff/seacdc/spec/table.md. No block is drawn or extracted yet, and there is no model yet.
+The figures below are from `signoff run signoff/seacdc.toml` on this build, the run that CI makes, whose table is left in build/signoff/seacdc/spec/table.md. In every bench that holds the converter (cvc, with its op-amp, switches and capacitors) it is simulated from its extracted layout. Every other analog block is simulated from its schematic, and in the whole-circuit benches the control logic runs as its synthesised gate netlist in Icarus inside ngspice, with kit cells on transistors at every signal that crosses into or out of it. signoff labels these rows "on the schematic" because not every block is drawn. There is no model yet.
 
 | Specification row | Limit | Result | Corners | Bench |
 |---|---|---|---|---|
 | Codes at 100 and 130 kPa, typical | within 4 LSB of 15 and 241 | 15 and 241 | tt | convert |
 | Codes at 100 and 130 kPa, every process corner | within 4 LSB | 15 and 241 at each | tt, ss, ff | convert |
-| Transfer INL, 11 pressures | at most 1 LSB | 0.8 LSB at tt and ff; 5.2 LSB at ss, not met | tt, ss, ff | transfer |
-| Transfer, smallest code step | at least 1 | 17 | tt, ss, ff | transfer |
-| Transfer INL with mismatch, three samples | at most 1 LSB | 7.8 LSB in sample 2, not met | tt | transfer |
-| Input-referred noise, estimate from .noise and sampled kT/C | at most 1.5 fF | 0.77 fF | worst of five, ff | noise |
+| Transfer INL, 11 pressures | at most 1 LSB | 0.8 LSB at tt, 0.6 at ss and ff | tt, ss, ff | transfer |
+| Transfer, smallest code step | at least 1 | 22 | tt, ss, ff | transfer |
+| Transfer INL with mismatch, three samples | at most 1 LSB | 0.5 LSB in each | tt | transfer |
+| Input-referred noise, estimate from .noise and sampled kT/C, extracted converter | at most 1.5 fF | 0.77 fF | worst of six, ff | noise |
 | Offset, code at 100 kPa against 15.1 | at most 2 LSB | 0.1 LSB | tt, ss, ff | convert |
-| Converter output at the end of transfer, 130 kPa | within 0.9 mV | 0.067 mV | ss and ss_rc, 0 and 85 C | settling |
-| Phase margin, converter op-amp | at least 55 deg | 65.2 deg | worst of five, ff_rc | pm_cvc |
-| Phase margin, difference-amplifier op-amp | at least 55 deg | 86.3 deg | worst of five, ff_rc | pm_sca |
-| Bias start-up after a 10 us ramp | within 20 us | 8.95 us | worst of five, ss | startup |
+| Converter output at the end of transfer, 130 kPa, extracted converter | within 0.9 mV | 0.14 mV | ss and ss_rc, 0 and 85 C | settling |
+| Phase margin, converter op-amp | at least 55 deg | 72.7 deg | worst of six, ss_low_rc | pm_cvc |
+| Phase margin, difference-amplifier op-amp | at least 55 deg | 87.9 deg | worst of six, ss_low_rc | pm_sca |
+| Bias start-up after a 10 us ramp | within 20 us | 9.03 us | worst of six, ss_low_rc | startup |
 | Power at 1.8 V and 27 C, converting | at most 450 uW | 218 uW | tt | convert |
+| Real-number model against the transistors | within 1 LSB | not built | tt, ss, ff | transfer |
+| Logic bench and reset test | no failure | not built | | logic |
+| Logic through the OpenROAD flow | no negative slack, no violation | not built | | flow |
 | Noise, stretch | at most 0.8 fF | 0.77 fF | ff | noise |
-| INL, stretch | at most 0.5 LSB | 0.8 LSB at tt and ff, not met | tt, ff | transfer |
+| INL, stretch | at most 0.5 LSB | 0.8 LSB at tt, not met | tt, ss, ff | transfer |
 
-The two transfer misses come from wrong flop states of the transistor-level logic in some runs (a trial bit kept after a negative residue), which doc/design_notes.md describes. Both rows stand in signoff/pending.
+The power figure covers the analog blocks and the kit cells at the logic's boundary. The logic's own power is the flow's to report, and the flow is not built yet. The offset with mismatch (reported, five samples) is at most 1.9 LSB.
 
-The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), and ss_rc and ff_rc, which add resistor and MIM spread to ss and ff. With MIM spread the untrimmed span moves, from 72.9 to 116.8 kPa for code zero and from 103.3 to 193.8 kPa for full scale (bench span, reported only).
+The drawn converter has a configuration of its own, signoff/cvc.toml, which `signoff run` passes: no DRC error in the kit's KLayout deck or in Magic's full rules, LVS matched (106 devices), and row cvc_settling met on the extraction at tt, ss and ff, 0 and 85 C (at most 0.065 mV). The layout is 310.5 x 265.5 um and is drawn by layout/cvc.tcl from the kit's Magic device generators; doc/cvc_layout.png shows it.
+
+The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), and ss_rc and ff_rc, which add resistor and MIM spread to ss and ff. The project adds ss_low_rc, slow devices with low resistors and MIM, a crossing of the specification's ranges. With MIM spread the untrimmed span moves, from 74.6 to 123.2 kPa for code zero and from 104.6 to 161.6 kPa for full scale (bench span, reported only).
+
+Project rows keep cases of the design review: the comparator's resolution and offset, VCM and VCMC at the first frame after start-up, the DAC's half unit (0.488 to 0.509 code), SENSE above VSS at the excitation edges (at least 0.118 V) and settling at 103 kPa with low MIM (0.019 mV). Rows not met yet and parts not built yet are listed in signoff/pending.
 
 ## Ports
 
@@ -77,24 +84,24 @@ While RST_N is low, PHI1, PHI1D, AZ and SAMPLE are high, PHI2 is low, CODE is ze
 |---|---|---|
 | bias | cells/bias.spice | beta multiplier on res_high_po with start-up, one 5 uA sink per client, VCM (200 pF) and VCMC (10 pF) dividers with reset-time copies |
 | opamp | cells/opamp.spice | PMOS-input two-stage Miller op-amp, 15 pF Cc with a res_high_po nulling resistor |
-| cvc | cells/cvc.spice | charge amplifier, Cf 1.87 pF, Cref 10.58 pF, minimum-size reset switch, excitation switches and their drivers |
+| cvc | cells/cvc.spice, layout/cvc.tcl | charge amplifier, Cf 1.87 pF, Cref 10.58 pF, minimum-size reset switch, excitation switches and their drivers; drawn in Magic |
 | sca | cells/sca.spice | difference amplifier, Ca 2 pF and Cb 4 pF, autozero switch and the plate switch sequence |
 | dac | cells/dac.spice | 512 units of 2 x 2 um MIM and the half unit, one three-way bottom switch a group, top switch to VCMC |
 | comparator | cells/comparator.spice | open-loop, two gain stages and an inverter |
-| ctrl | rtl/ctrl.sv | frame counter, phases, SAR, CODE and DONE, synthesised onto sky130_fd_sc_hd by syn/synth.tcl |
+| ctrl | rtl/ctrl.sv | frame counter, phases, SAR, CODE and DONE, synthesised onto sky130_fd_sc_hd by syn/synth.tcl; the whole-circuit benches run it through benches/ctrl_cosim.sp |
 | seacdc | cells/seacdc.spice | top level, the instances above |
 
 ## Use
 
 ```
-make          # synthesises ctrl, writes its SPICE netlist and converts the bench sensor at typical
+make          # synthesises ctrl, compiles it for the benches, draws the converter and converts the bench sensor at typical
 make test     # build, tcltest cases, then signoff run on each configuration in signoff/
 ```
 
-`make` prints the codes at 100, 130 and 100 kPa in consecutive frames. `make CORNER=ss convert` converts at another corner. `make review-phi1d` runs the PHI1D switch-width case of the design review.
+`make` prints the codes at 100, 130 and 100 kPa in consecutive frames. `make CORNER=ss convert` converts at another corner. `make review-phi1d` runs the PHI1D switch-width case of the design review, `make crossings` the shortest bench of each block at the crossings of the specification's ranges (outside CI), and `make layout-picture` redraws doc/cvc_layout.png.
 
-The build needs Yosys with read_slang, Icarus Verilog, ngspice, Tcl 8.6 with tcltest, and the SKY130 PDK under $PDK_ROOT. Sign-off needs `signoff`, the project's sign-off command, which runs every bench at its corners and holds each figure to the specification's limits in signoff/seacdc.limits.toml. Only its last line `SIGNOFF PASS` is signed off. Rows still open are listed in signoff/pending, which CI prints.
+The build needs Yosys with read_slang, Icarus Verilog, ngspice with XSPICE and its Icarus bridge (d_cosim, ivlng), Magic, Tcl 8.6 with tcltest, and the SKY130 PDK under $PDK_ROOT; the picture needs Python with the klayout module ($PYTHON_EXE). Sign-off needs `signoff`, the project's sign-off command, which also runs KLayout and Netgen for the drawn converter. It runs every bench at its corners and holds each figure to the specification's limits in signoff/seacdc.limits.toml and signoff/cvc.limits.toml. Only its last line `SIGNOFF PASS` is signed off. Rows still open are listed in signoff/pending, which CI prints.
 
 The design follows the readout of "Low-Power Interface Chip for Capacitive Sensor Systems" (a bachelor's thesis in Thai, King Mongkut's Institute of Technology Ladkrabang, 2016), sections 2.2, 3.1 and 3.2: a charge-amplifier C-V converter with non-overlapping clocks, a switched-capacitor difference amplifier and an 8-bit capacitor SAR ADC.
 
-Design notes and failures met are in doc/design_notes.md, and the review of the plan in doc/design_review.rst.
+Design notes, failures met, the crossings and the run costs are in doc/design_notes.md, and the design review with its covering runs in doc/design_review.rst.
