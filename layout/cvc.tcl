@@ -57,23 +57,39 @@ foreach key [lsort -index 3 [dict keys $groups]] {
     set y [place::row $cell $body [dict get $groups $key] 0 $y]
 }
 
+# MATCHED AND FINGERED ROWS
+# A matched pair is split into equal fingers and placed in rows by letter patterns.
+proc matched_rows {model first second fingers units patterns body} {
+    global opamp y
+    lassign [netlist::size $opamp $first] width length
+    if {[netlist::size $opamp $second] ne [list $width $length]} {
+        error "$first and $second differ in size"
+    }
+    set cell [place::mos $model [place::grid [expr {$width / $fingers}]] $length]
+    foreach pattern $patterns {
+        set row [lmap letter [split $pattern ""] {dict get $units $letter}]
+        set y [place::row $cell $body $row 0 $y]
+    }
+}
+
+# A wide device is split into fingers of at most 13 um in one row.
+proc fingered_row {model name body terminals} {
+    global opamp y
+    lassign [netlist::size $opamp $name] width length
+    set fingers [expr {int(ceil($width / 13.0 - 1e-9))}]
+    set cell [place::mos $model [place::grid [expr {$width / $fingers}]] $length]
+    set y [place::row $cell $body [lrepeat $fingers $terminals] 0 $y]
+}
+
 # INPUT PAIR
 # Eight fingers each, common centroid across two rows, a dummy at each end.
 # INN is SENSE and INP is VCM at the level of cvc.
-lassign [netlist::size $opamp XM1] width length
-if {[netlist::size $opamp XM2] ne [list $width $length]} {
-    error "XM1 and XM2 differ in size"
-}
-set cell [place::mos sky130_fd_pr__pfet_01v8 [place::grid [expr {$width / 8}]] $length]
 set pair_units {
     A {SENSE TAIL D1}
     B {VCM TAIL D2}
     D {TAIL TAIL TAIL}
 }
-foreach pattern {DABBAABBAD DBAABBAABD} {
-    set units [lmap letter [split $pattern ""] {dict get $pair_units $letter}]
-    set y [place::row $cell TAIL $units 0 $y]
-}
+matched_rows sky130_fd_pr__pfet_01v8 XM1 XM2 8 $pair_units {DABBAABBAD DBAABBAABD} TAIL
 
 # RESET SWITCH
 # Its own row beside the input pair, with short tracks to the SENSE and VCV spines
@@ -82,40 +98,21 @@ set cell [place::mos sky130_fd_pr__nfet_01v8 $width $length]
 set y [place::row $cell VSS {{RST_G SENSE VCV}} 0 $y]
 
 # OUTPUT STAGE
-lassign [netlist::size $opamp XM6] width length
-set fingers [expr {int(ceil($width / 13.0 - 1e-9))}]
-set cell [place::mos sky130_fd_pr__nfet_01v8 [place::grid [expr {$width / $fingers}]] $length]
-set y [place::row $cell VSS [lrepeat $fingers {D2 VSS AOUT}] 0 $y]
-
-lassign [netlist::size $opamp XM7] width length
-set fingers [expr {int(ceil($width / 13.0 - 1e-9))}]
-set cell [place::mos sky130_fd_pr__pfet_01v8 [place::grid [expr {$width / $fingers}]] $length]
-set y [place::row $cell VDD [lrepeat $fingers {IB VDD AOUT}] 0 $y]
+fingered_row sky130_fd_pr__nfet_01v8 XM6 VSS {D2 VSS AOUT}
+fingered_row sky130_fd_pr__pfet_01v8 XM7 VDD {IB VDD AOUT}
 
 # BIAS MIRROR
-foreach {name drain} {XMB IB XMT TAIL} {
-    lassign [netlist::size $opamp $name] width length
-    set fingers [expr {int(ceil($width / 13.0 - 1e-9))}]
-    set cell [place::mos sky130_fd_pr__pfet_01v8 [place::grid [expr {$width / $fingers}]] $length]
-    set y [place::row $cell VDD [lrepeat $fingers [list IB VDD $drain]] 0 $y]
-}
+fingered_row sky130_fd_pr__pfet_01v8 XMB VDD {IB VDD IB}
+fingered_row sky130_fd_pr__pfet_01v8 XMT VDD {IB VDD TAIL}
 
 # MIRROR LOAD
 # Two fingers each, common centroid across two rows, a dummy at each end
-lassign [netlist::size $opamp XM3] width length
-if {[netlist::size $opamp XM4] ne [list $width $length]} {
-    error "XM3 and XM4 differ in size"
-}
-set cell [place::mos sky130_fd_pr__nfet_01v8 [place::grid [expr {$width / 2}]] $length]
 set mirror_units {
     A {D1 VSS D1}
     B {D1 VSS D2}
     D {VSS VSS VSS}
 }
-foreach pattern {DABD DBAD} {
-    set units [lmap letter [split $pattern ""] {dict get $mirror_units $letter}]
-    set y [place::row $cell VSS $units 0 $y]
-}
+matched_rows sky130_fd_pr__nfet_01v8 XM3 XM4 2 $mirror_units {DABD DBAD} VSS
 
 # NULLING RESISTOR
 lassign [netlist::size $opamp XRZ] width length
