@@ -111,4 +111,4 @@ With the logic as digital events a whole-circuit run is dominated by the analog 
 | span | 3 | 9 s | 4 s | 5 s |
 | startup | 6 | 4 s | 1 s | under 1 s |
 
-The spec check took 210 s and the two planted faults 43 s. The first build's transistor-level logic cost 536 s for a convert run at ss and 1660 s for a transfer at ss, and its spec check took 2034 s. The plan's 30 s for a run of start-up, one frame and eight more cycles (116 us) is now met for convert, at about 18 s scaled from the three-frame run. On 2 CPUs the 1450 s of analysis above should take about 13 minutes, inside the 30 minutes that CI aims at; that was not run here.
+The spec check took 210 s and the two planted faults 43 s. The first build's transistor-level logic cost 536 s for a convert run at ss and 1660 s for a transfer at ss, and its spec check took 2034 s. The plan's 30 s for a run of start-up, one frame and eight more cycles (116 us) is now met for convert, at about 18 s scaled from the three-frame run. A clean-clone run of .ci/run (build, tcltest cases and both configurations) took 6.5 minutes on 8 CPUs and 41.5 minutes of CPU in all, so on 2 CPUs it should take about 21 minutes, inside the 30 minutes that CI aims at. A run on 2 CPUs was not made.
