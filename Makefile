@@ -8,8 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 CROSSINGS := ss_high_vdd ff_low_vdd ss_low_rc ff_high_rc
-CROSSING_BENCHES := startup pm_cvc pm_sca comparator settling \
-  $(if $(shell grep -s -x 'name = "dac"' signoff/seacdc.toml),dac)
+CROSSING_BENCHES := startup pm_cvc pm_sca comparator settling dac
 # With low MIM the code range ends near 103 kPa and 130 kPa drives VCV into VDD,
 # so settling runs there once more at the top of the range.
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addprefix $(bench):,$(CROSSINGS))) \
