@@ -21,7 +21,7 @@ LAYOUT_GDS := build/layout/cvc.gds
 LAYOUT_SOURCES := layout/cvc.tcl layout/place.tcl layout/netlist.tcl cells/cvc.spice cells/opamp.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all views ctrl layout layout-picture convert test tcltest signoff logic review-phi1d crossings clean
+.PHONY: all views ctrl layout layout-picture convert test tcltest signoff logic flow review-phi1d crossings clean
 
 all: views convert
 
@@ -73,6 +73,11 @@ signoff: views
 	done; exit $$status
 
 test: views tcltest signoff
+
+# Logic through the OpenROAD flow, timed at the slow and fast corners
+flow:
+	@mkdir -p build
+	set -o pipefail; $(SIGNOFF) sim signoff/seacdc.toml flow | tee build/flow.txt
 
 # PHI1D switches at twice their width, at ss and ff
 review-phi1d:
