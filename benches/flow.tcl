@@ -3,9 +3,10 @@ namespace eval flow {
     variable counts {drc antenna slew capacitance fanout}
 }
 
+# OpenSTA gives 1e30 as the slack of a check that times nothing
 proc flow::finite {value} {
     return [expr {[string is double -strict $value]
-        && ![catch {expr {abs($value) < 1e29}} finite] && $finite}]
+        && ![catch {expr {abs($value) < 1e29}} small] && $small}]
 }
 
 # READINGS
@@ -111,6 +112,7 @@ proc flow::load {libraries results sdc} {
 proc flow::timing_session {libraries results sdc} {
     variable corners
     load $libraries $results $sdc
+    check_setup -verbose
 
     foreach corner $corners {
         puts "reading setup $corner [sta::worst_slack -max -corner $corner]"
@@ -231,12 +233,18 @@ proc flow::main {folder} {
     return 0
 }
 
-if {[info commands ::ord::get_db] ne ""} {
+if {[info commands ::ord::get_db] ne "" && [info exists env(FLOW_SESSION)]} {
     # Inside OpenROAD, as started by flow::main
-    if {$env(FLOW_SESSION) eq "timing"} {
-        flow::timing_session $env(FLOW_LIBRARIES) $env(FLOW_RESULTS) $env(FLOW_SDC)
-    } else {
-        flow::power_session $env(FLOW_LIBRARIES) $env(FLOW_RESULTS) $env(FLOW_SDC) $env(FLOW_POWER)
+    switch -- $env(FLOW_SESSION) {
+        timing {
+            flow::timing_session $env(FLOW_LIBRARIES) $env(FLOW_RESULTS) $env(FLOW_SDC)
+        }
+        power {
+            flow::power_session $env(FLOW_LIBRARIES) $env(FLOW_RESULTS) $env(FLOW_SDC) $env(FLOW_POWER)
+        }
+        default {
+            error "unknown session $env(FLOW_SESSION)"
+        }
     }
 } elseif {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {![info exists env(SIGNOFF_DIR)]} {

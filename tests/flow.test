@@ -84,4 +84,11 @@ test flow-3.2 {empty variable is refused} -body {
     flow::settings "SDC_FILE: \nRESULTS_DIR: /work/results\n" {SDC_FILE RESULTS_DIR}
 } -returnCodes error -result {the flow gives no SDC_FILE}
 
+test flow-3.3 {failing tool is an error, and the end of its log is shown} -body {
+    close [file tempfile log]
+    flow::run $log sh -c {echo partial; exit 3}
+} -cleanup {
+    file delete $log
+} -returnCodes error -match glob -result {sh failed: see *} -output "partial\n"
+
 cleanupTests
