@@ -73,7 +73,7 @@ module seacdc_model (
     cf_pf = plusarg("cf_pf", cf_pf);
     cref_pf = plusarg("cref_pf", cref_pf);
     cvg_pf = plusarg("cvg_pf", cvg_pf);
-    cvc_inverse_gain = inverse("cvc_gain", cvc_inverse_gain);
+    cvc_inverse_gain = inverse("cvc_opamp_gain", cvc_inverse_gain);
     cvc_tau_reset_ns = plusarg("cvc_tau_reset_ns", cvc_tau_reset_ns);
     cvc_gbw_mhz = plusarg("cvc_gbw_mhz", cvc_gbw_mhz);
     cvc_offset_mv = plusarg("cvc_offset_mv", cvc_offset_mv);
@@ -83,7 +83,7 @@ module seacdc_model (
     ca_pf = plusarg("ca_pf", ca_pf);
     cb_pf = plusarg("cb_pf", cb_pf);
     csum_pf = plusarg("csum_pf", csum_pf);
-    sca_inverse_gain = inverse("sca_gain", sca_inverse_gain);
+    sca_inverse_gain = inverse("sca_opamp_gain", sca_inverse_gain);
     sca_offset_mv = plusarg("sca_offset_mv", sca_offset_mv);
     az_injection_fc = plusarg("az_injection_fc", az_injection_fc);
     for (int bit_index = 0; bit_index < 8; bit_index++)
