@@ -21,7 +21,7 @@ LAYOUT_GDS := build/layout/cvc.gds
 LAYOUT_SOURCES := layout/cvc.tcl layout/place.tcl layout/netlist.tcl cells/cvc.spice cells/opamp.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all views ctrl layout layout-picture convert test tcltest signoff logic review-phi1d crossings clean
+.PHONY: all views ctrl layout layout-picture convert test tcltest signoff logic review-phi1d crossings records clean
 
 all: views convert
 
@@ -96,6 +96,17 @@ crossings:
 	  done; \
 	  exit $$status; \
 	} | tee build/crossings.txt
+
+# Model over every code at one corner. Its parameters come from the block runs that
+# the transfer bench makes at that corner, so the whole bench is run first.
+records: views
+	rm -rf build/records/$(CORNER)
+	mkdir -p build/records/$(CORNER)
+	$(SIGNOFF) sim signoff/seacdc.toml transfer --corner $(CORNER) --samples 0 \
+	  --out build/records/$(CORNER)/transfer > build/records/$(CORNER)/transfer.log
+	set -o pipefail; tclsh model/records.tcl \
+	  build/records/$(CORNER)/transfer/spec/transfer/$(CORNER)/model_parameters.txt \
+	  build/records/$(CORNER) | tee build/records/$(CORNER)/records.txt
 
 clean:
 	rm -rf build

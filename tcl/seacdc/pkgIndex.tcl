@@ -2,5 +2,6 @@ package ifneeded seacdc 0.1 [list apply {{dir} {
     source [file join $dir transfer.tcl]
     source [file join $dir noise.tcl]
     source [file join $dir model.tcl]
+    source [file join $dir records.tcl]
     package provide seacdc 0.1
 }} $dir]
