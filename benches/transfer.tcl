@@ -369,8 +369,8 @@ if {[catch {seacdc::model::derive $measured} parameters]} {
     puts stderr "transfer: model parameters: $parameters"
     exit 1
 }
-dict for {name value} $parameters {
-    puts [format "model_%s = %.6g" $name $value]
+dict for {name figure} $parameters {
+    puts [format "model_%s = %.6g" $name $figure]
 }
 puts [format "model_sca_gain = %.6f" [seacdc::model::sca_gain $parameters]]
 set channel [open [file join $folder model_parameters.txt] w]
