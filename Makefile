@@ -63,8 +63,9 @@ convert: views
 tcltest: views
 	tclsh tests/all.tcl
 
-logic: views
-	tclsh tests/all.tcl -file ctrl.test
+# Logic bench and reset test, RTL and gate netlist, with the model
+logic: ctrl
+	$(SIGNOFF) sim signoff/seacdc.toml logic
 
 signoff: views
 	@status=0; for config in $(CONFIGS); do \
