@@ -21,7 +21,7 @@ LAYOUT_GDS := build/layout/cvc.gds
 LAYOUT_SOURCES := layout/cvc.tcl layout/place.tcl layout/netlist.tcl cells/cvc.spice cells/opamp.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all views ctrl layout layout-picture convert test tcltest signoff logic flow review-phi1d crossings records clean
+.PHONY: all views ctrl layout layout-picture convert test tcltest signoff logic flow review-phi1d crossings records plots clean
 
 all: views convert
 
@@ -113,6 +113,23 @@ records: views
 	set -o pipefail; tclsh model/records.tcl \
 	  build/records/$(CORNER)/transfer/spec/transfer/$(CORNER)/model_parameters.txt \
 	  build/records/$(CORNER) | tee build/records/$(CORNER)/records.txt
+
+# Datasheet plots: the transfer at tt on transistors with the model beside it, DNL and INL
+# from the model at tt, the noise estimate's densities at ff (its worst corner), and
+# the drawn converter. Each input comes from a run made here.
+PLOTS := build/plots
+plots: views
+	@command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed (Debian package gnuplot-nox)"; exit 1; }
+	rm -rf $(PLOTS)
+	mkdir -p $(PLOTS)
+	$(SIGNOFF) sim signoff/seacdc.toml transfer --corner tt --samples 0 --out $(PLOTS)/transfer > $(PLOTS)/transfer.log
+	$(SIGNOFF) sim signoff/seacdc.toml noise --corner ff --samples 0 --out $(PLOTS)/noise > $(PLOTS)/noise.log
+	set -o pipefail; tclsh model/records.tcl $(PLOTS)/transfer/spec/transfer/tt/model_parameters.txt \
+	  $(PLOTS)/records | tee $(PLOTS)/records.txt
+	tclsh doc/plots.tcl transfer $(PLOTS)/transfer/spec/transfer/tt doc/transfer.png
+	tclsh doc/plots.tcl linearity $(PLOTS)/records/codes.txt doc/linearity.png
+	tclsh doc/plots.tcl noise $(PLOTS)/noise/spec/noise/ff doc/noise.png
+	$(MAKE) layout-picture
 
 clean:
 	rm -rf build

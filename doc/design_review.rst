@@ -33,12 +33,12 @@ Results are from `signoff run signoff/seacdc.toml` on this build unless a row na
      - The DAC sample and PHI2 falling shared r0, so the PHI2 switch's injection could land in the sample.
      - Medium
      - PHI2 falls at f0, 2 us after the sample.
-     - tcltest case ctrl-1.1 and ctrl-2.1 (RTL and synthesised netlist in Icarus) check the order of every phase edge: pass. Row function at ss and ff: met, 241 at 130 kPa at ss and ff.
+     - Bench logic (benches/logic_tb.sv around ctrl and the model, on the RTL and on the synthesised netlist in Icarus) checks that PHI2 never overlaps PHI1 or PHI1D and falls only after SAMPLE: row logic_bench met, 0 failures. Row function at ss and ff: met, 241 at 130 kPa at ss and ff.
    * - R5
      - PHI1D fell at f3 and V1 was taken at f7, so EXC and the Cref plate floated when V1 was taken. At ss, 0 C and 1.62 V this left about 60 codes of error that depended on the sensor.
      - High
      - AZ falls at f7 and PHI1D at r8, so both samples are taken with the excitation driven.
-     - make review-phi1d runs the span bench at ss and ff with the two PHI1D switches at twice their width. It runs the schematic converter, whose units are drawn for the extraction, so 120 and 126 kPa read codes 254 and 302 there, within the amplifiers' range. The code moves by less than 0.0001 LSB against 0.1, pass. ctrl-1.1 checks the phase order: pass.
+     - make review-phi1d runs the span bench at ss and ff with the two PHI1D switches at twice their width. It runs the schematic converter, whose units are drawn for the extraction, so 120 and 126 kPa read codes 254 and 302 there, within the amplifiers' range. The code moves by less than 0.0001 LSB against 0.1, pass. Bench logic checks that PHI1, AZ and PHI1D fall in that order in every frame: row logic_bench met, 0 failures. Fault phi1d_order (PHI1D decoded a cycle early, tests/faults/ctrl_phi1d_early.patch) is caught by row logic_bench.
    * - R6
      - A transmission gate sized at typical left EXC, the DAC's VREF plates and the sca's Cb plate unsettled at ss, 0 C and 1.62 V, where 0.9 V sits in its dead zone.
      - High where sized at typical
@@ -58,7 +58,7 @@ Results are from `signoff run signoff/seacdc.toml` on this build unless a row na
      - DONE was defined both as "on a code change" and "at every r8", so a steady pressure raised DONE once.
      - Medium
      - DONE rises at every r8 except in the first frame after reset.
-     - tcltest ctrl-1.1 expects three DONE pulses in four frames with a constant input: pass. Bench convert requires DONE at each of its three readings and nowhere else: pass at tt, ss, ff and in five mismatch samples.
+     - Bench logic holds 100 kPa for three frames and requires DONE exactly once in every frame after the first and never in the first: row logic_bench met, 0 failures. Bench convert requires DONE at each of its three readings and nowhere else: pass at tt, ss, ff and in five mismatch samples.
    * - R10
      - About 82 whole-circuit runs are needed at every landing, 80 minutes on 2 cores at 60 s a run.
      - Medium
@@ -113,7 +113,7 @@ Results are from `signoff run signoff/seacdc.toml` on this build unless a row na
      - A Cref fault in the netlist never reaches a simulation once the converter is drawn, because every bench simulates the extraction.
      - Serious
      - The circuit fault that must move a model figure is sca Cb drawn as 3.6 pF, in a block that stays schematic.
-     - Not built yet: it needs the model, and stands in signoff/pending as fault_sca_cb.
+     - Fault sca_cb_3p6 (tests/faults/sca_cb_3p6.patch): caught by row function_tt. On a patched copy at tt, convert read 255 at 130 kPa, and the transfer bench's block runs moved the model's Cb to 3.602 pF and its gain to 0.5552 from 0.4999.
    * - R20
      - The span bench measured at 98 and 132 kPa, outside the converter's range at the _rc corners (at ss_rc, 98 kPa needs VCV near -0.3 V and clipped).
      - Serious

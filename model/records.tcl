@@ -1,7 +1,3 @@
-# Model over every code from 98 to 132 kPa at a corner, with the parameters that the
-# transfer bench derived from block runs at that corner. Usage:
-#   tclsh model/records.tcl PARAMETER_FILE OUTPUT_FOLDER
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root tcl]
 package require seacdc
@@ -24,11 +20,11 @@ if {[llength $plusargs] == 0 || [lsearch -not -regexp $plusargs {^\+[a-z_0-9]+=\
 file mkdir $folder
 
 # SWEEP
-# 0.01 kPa steps, about 0.075 LSB, so every transition is found to that step.
+# 1 Pa steps, about 0.0075 LSB, so every transition is found to that step.
 set list [file join $folder pressures.txt]
 set channel [open $list w]
-for {set step 9800} {$step <= 13200} {incr step} {
-    puts $channel [format %.2f [expr {$step / 100.0}]]
+for {set step 98000} {$step <= 132000} {incr step} {
+    puts $channel [format %.3f [expr {$step / 1000.0}]]
 }
 close $channel
 
@@ -50,8 +46,8 @@ close $channel
 # LINEARITY
 if {[catch {
     set points [seacdc::records::read_sweep $text]
-    if {[llength $points] != 3401} {
-        error "[llength $points] codes for 3401 pressures"
+    if {[llength $points] != 34001} {
+        error "[llength $points] codes for 34001 pressures"
     }
     lassign [seacdc::records::linearity $points] rows missing
 } message]} {

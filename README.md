@@ -17,7 +17,7 @@ The sensor and a 10.58 pF MIM reference take antiphase reference steps into one 
 
 ## Results
 
-The figures below are from `signoff run signoff/seacdc.toml` on this build, the run that CI makes, whose table is left in build/signoff/seacdc/spec/table.md. In every bench that holds the converter (cvc, with its op-amp, switches and capacitors) it is simulated from its extracted layout. Every other analog block is simulated from its schematic, and in the whole-circuit benches the control logic runs as its synthesised gate netlist in Icarus inside ngspice, with kit cells on transistors at every signal that crosses into or out of it. signoff labels these rows "on the schematic" because not every block is drawn. There is no model yet.
+The full datasheet, with the result at each corner, the model's parameters, the plots and the planted faults, is doc/datasheet.md. The figures below are its summary, from `signoff run signoff/seacdc.toml`, the run that CI makes, whose table is left in build/signoff/seacdc/spec/table.md. In every bench that holds the converter (cvc, with its op-amp, switches and capacitors) it is simulated from its extracted layout. Every other analog block is simulated from its schematic, and in the whole-circuit benches the control logic runs as its synthesised gate netlist in Icarus inside ngspice, with kit cells on transistors at every signal that crosses into or out of it. signoff labels these rows "on the schematic" because not every block is drawn.
 
 | Specification row | Limit | Result | Corners | Bench |
 |---|---|---|---|---|
@@ -32,20 +32,21 @@ The figures below are from `signoff run signoff/seacdc.toml` on this build, the 
 | Phase margin, converter op-amp | at least 55 deg | 72.7 deg | worst of six, ss_low_rc | pm_cvc |
 | Phase margin, difference-amplifier op-amp | at least 55 deg | 87.9 deg | worst of six, ss_low_rc | pm_sca |
 | Bias start-up after a 10 us ramp | within 20 us | 9.03 us | worst of six, ss_low_rc | startup |
-| Power at 1.8 V and 27 C, converting | at most 450 uW | 218 uW | tt | convert |
-| Real-number model against the transistors | within 1 LSB | not built | tt, ss, ff | transfer |
-| Logic bench and reset test | no failure | not built | | logic |
-| Logic through the OpenROAD flow | no negative slack, no violation | not built | | flow |
+| Power at 1.8 V and 27 C, converting | at most 450 uW | 218.3 uW on transistors, 218.7 uW with the logic | tt | convert, flow |
+| Real-number model against the transistors, 11 pressures | within 1 LSB | 0 at tt and ss, 1 at ff | tt, ss, ff | transfer |
+| Logic bench around the model, RTL and gates | no failure | 0 failures | | logic |
+| Reset test in Icarus | no unknown output | 0 | | logic |
+| Logic through the OpenROAD flow, slow and fast Liberty, 5% derate | no negative slack, no violation | setup 997.07 ns, hold 0.285 ns, 0 violations | | flow |
 | Noise, stretch | at most 0.8 fF | 0.77 fF | ff | noise |
 | INL, stretch | at most 0.5 LSB | 0.8 LSB at tt, not met | tt, ss, ff | transfer |
 
-The power figure covers the analog blocks and the kit cells at the logic's boundary. The logic's own power is the flow's to report, and the flow is not built yet. The offset with mismatch (reported, five samples) is at most 1.9 LSB.
+The power figure of the convert bench covers the analog blocks and the kit cells at the logic's boundary. The logic's own 0.45 uW comes from the flow's power report (OpenSTA at tt_025C_1v80 and 250 kHz, routed parasitics, default activity) and is added in the second figure. The offset with mismatch (reported, five samples) is at most 1.9 LSB.
 
 The drawn converter has a configuration of its own, signoff/cvc.toml, which `signoff run` passes: no DRC error in the kit's KLayout deck or in Magic's full rules, LVS matched (106 devices), and row cvc_settling met on the extraction at tt, ss and ff, 0 and 85 C (at most 0.065 mV). The layout is 310.5 x 265.5 um and is drawn by layout/cvc.tcl from the kit's Magic device generators; doc/cvc_layout.png shows it.
 
 The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), and ss_rc and ff_rc, which add resistor and MIM spread to ss and ff. The project adds ss_low_rc, slow devices with low resistors and MIM, a crossing of the specification's ranges. With MIM spread the untrimmed span moves, from 74.6 to 123.2 kPa for code zero and from 104.6 to 161.6 kPa for full scale (bench span, reported only).
 
-Project rows keep cases of the design review: the comparator's resolution and offset, VCM and VCMC at the first frame after start-up, the DAC's half unit (0.488 to 0.509 code), SENSE above VSS at the excitation edges (at least 0.118 V) and settling at 103 kPa with low MIM (0.019 mV). Rows not met yet and parts not built yet are listed in signoff/pending.
+Project rows keep cases of the design review: the comparator's resolution and offset, VCM and VCMC at the first frame after start-up, the DAC's half unit (0.488 to 0.509 code), SENSE above VSS at the excitation edges (at least 0.118 V) and settling at 103 kPa with low MIM (0.019 mV). Five planted faults are caught: DAC bits B4 and B3 exchanged and Cb of the difference amplifier at 3.6 pF (function_tt), the PHI2 switches cut in the layout script (settling), PHI1D falling before AZ (logic_bench) and a crossed input-pair finger (LVS of signoff/cvc.toml). Every binding row is met, and signoff/pending lists nothing of the specification.
 
 ## Ports
 
@@ -88,7 +89,8 @@ While RST_N is low, PHI1, PHI1D, AZ and SAMPLE are high, PHI2 is low, CODE is ze
 | sca | cells/sca.spice | difference amplifier, Ca 2 pF and Cb 4 pF, autozero switch and the plate switch sequence |
 | dac | cells/dac.spice | 512 units of 2 x 2 um MIM and the half unit, one three-way bottom switch a group, top switch to VCMC |
 | comparator | cells/comparator.spice | open-loop, two gain stages and an inverter |
-| ctrl | rtl/ctrl.sv | frame counter, phases, SAR, CODE and DONE, synthesised onto sky130_fd_sc_hd by syn/synth.tcl; the whole-circuit benches run it through benches/ctrl_cosim.sp |
+| ctrl | rtl/ctrl.sv | frame counter, phases, SAR, CODE and DONE, synthesised onto sky130_fd_sc_hd by syn/synth.tcl; the whole-circuit benches run it through benches/ctrl_cosim.sp, and flow/ takes it through the OpenROAD flow |
+| model | model/seacdc_model.sv | real-number model of the analog path, parameterised by the transfer bench's block runs at each corner |
 | seacdc | cells/seacdc.spice | top level, the instances above |
 
 ## Use
@@ -98,9 +100,19 @@ make          # synthesises ctrl, compiles it for the benches, draws the convert
 make test     # build, tcltest cases, then signoff run on each configuration in signoff/
 ```
 
-`make` prints the codes at 100, 130 and 100 kPa in consecutive frames. `make CORNER=ss convert` converts at another corner. `make review-phi1d` runs the PHI1D switch-width case of the design review, `make crossings` the shortest bench of each block at the crossings of the specification's ranges (outside CI), and `make layout-picture` redraws doc/cvc_layout.png.
+`make` prints the codes at 100, 130 and 100 kPa in consecutive frames. `make CORNER=ss convert` converts at another corner. Other targets, none of which CI runs:
 
-The build needs Yosys with read_slang, Icarus Verilog, ngspice with XSPICE and its Icarus bridge (d_cosim, ivlng), Magic, Tcl 8.6 with tcltest, and the SKY130 PDK under $PDK_ROOT; the picture needs Python with the klayout module ($PYTHON_EXE). Sign-off needs `signoff`, the project's sign-off command, which also runs KLayout and Netgen for the drawn converter. It runs every bench at its corners and holds each figure to the specification's limits in signoff/seacdc.limits.toml and signoff/cvc.limits.toml. Only its last line `SIGNOFF PASS` is signed off. Rows still open are listed in signoff/pending, which CI prints.
+| Target | Runs |
+|---|---|
+| logic | the logic bench and reset test (bench logic) |
+| flow | ctrl through the OpenROAD flow (bench flow) |
+| records | the model over every code of 98 to 132 kPa at CORNER, with DNL and INL, in build/records |
+| plots | the datasheet's plots in doc/, from runs made by the target |
+| review-phi1d | the PHI1D switch-width case of the design review |
+| crossings | the shortest bench of each block at the crossings of the specification's ranges |
+| layout-picture | doc/cvc_layout.png |
+
+The build needs Yosys with read_slang, Icarus Verilog, ngspice with XSPICE and its Icarus bridge (d_cosim, ivlng), Magic, Tcl 8.6 with tcltest, and the SKY130 PDK under $PDK_ROOT. The flow bench needs OpenROAD-flow-scripts in $FLOW_HOME with its sky130hd platform. The layout picture needs Python with the klayout module ($PYTHON_EXE), and the plots gnuplot (Debian's gnuplot-nox, which .ci/run installs). Sign-off needs `signoff`, the project's sign-off command, which also runs KLayout and Netgen for the drawn converter. It runs every bench at its corners and holds each figure to the specification's limits in signoff/seacdc.limits.toml and signoff/cvc.limits.toml. Only its last line `SIGNOFF PASS` is signed off. Rows still open are listed in signoff/pending, which CI prints.
 
 The design follows the readout of "Low-Power Interface Chip for Capacitive Sensor Systems" (a bachelor's thesis in Thai, King Mongkut's Institute of Technology Ladkrabang, 2016), sections 2.2, 3.1 and 3.2: a charge-amplifier C-V converter with non-overlapping clocks, a switched-capacitor difference amplifier and an 8-bit capacitor SAR ADC.
 

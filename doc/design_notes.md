@@ -37,7 +37,7 @@ The whole-circuit benches now run the logic as digital events. build/ctrl/ctrl.v
 ### Icarus run past an analog step
 The first event-driven runs stopped on "Error: time reversal (...) in Icarus Shim VPI!" with "XSPICE time is behind vtime", a few times in each three-frame convert, always a few ns after a clock edge (`signoff sim signoff/seacdc.toml convert --corner tt`). d_cosim runs Icarus forward only after an analog step is accepted and cannot undo it. Two things put Icarus ahead of the analog time. The input bridges' default 1 ns delay placed a crossing's event inside an analog step that had already been run through, and the unit delays of the cell models made Icarus answer an input several ns later, so that d_cosim had to cut the analog step back to its output. Dropping reltol to its default or removing xtrtol changed which runs failed but not whether they did.
 
-The input bridges now pass a crossing on after 1 ps, and the cell models are compiled with no delay (`-DUNIT_DELAY=`), so Icarus answers at the time of its input. With the 1 ps bridges alone, convert at tt and in mismatch samples 1 to 3 ran clean but convert at ss still stopped. With both changes convert at ss ran clean. The gate netlist passes the logic testbench in Icarus with no delay as well (tests/ctrl_tb.sv, 19 frames, 0 failures). The logic's own timing is the flow's to prove.
+The input bridges now pass a crossing on after 1 ps, and the cell models are compiled with no delay (`-DUNIT_DELAY=`), so Icarus answers at the time of its input. With the 1 ps bridges alone, convert at tt and in mismatch samples 1 to 3 ran clean but convert at ss still stopped. With both changes convert at ss ran clean. Compiled with no delay, the gate netlist passes the logic bench as well (benches/logic_tb.sv and benches/reset_tb.sv, run once by hand with `-DUNIT_DELAY=`, 0 failures and no unknown output). The logic's own timing is the flow's to prove.
 
 ### Extracted MIM fringe moved code zero
 With Cf and Cref units drawn at 9.52 um, the extracted converter put code zero at 107.1 kPa and full scale at 144.9 kPa, against 98.0 and 132.0 on the schematic (span bench at tt with the converter extracted). Magic adds about 10 fF of fringe from each unit's top plate to its bottom plate on top of the kit's device model, and wiring adds 0.54 pF from SENSE to the Cref plate and 0.11 pF from SENSE to VCV. Cref and Cf grow together, but the sensor does not. The units are now drawn at 9.24 um and the trim unit at 9.24 x 8.69 um, which gives 1.871 pF and 10.580 pF extracted (noise bench at tt, which copies both with their wiring from the extraction) and codes 15 and 241 at tt (convert). The schematic alone now reads the span about 10 kPa low, which is why every bench takes the extraction.
@@ -69,6 +69,19 @@ The new dac bench measured the half unit at 0.428 code at tt, because its middle
 
 ### Span measured outside the converter's range
 At ss_rc, 98 kPa put VCV at 0.004 V and the span figures were wrong. The span bench now measures at 120 and 126 kPa, extrapolates, and prints no figure when VCV or VX is within 50 mV of a rail or an op-amp input moves by more than 0.1 mV between the two pressures.
+
+### Model parameters that the first block runs got wrong
+The model takes its parameters from two short block runs that the transfer bench makes at its corner (benches/transfer.tcl). Four of the first readings were wrong, each found by comparing the model's converter step with the block frame's own (model_vcv_error_mv):
+- The op-amps' gain was read from an AC run. Both read about 3600 at 1 mHz and 20000 at 10 Hz, while the slope between two held operating points is about 63000 at tt, and the converter's transient step follows that slope. With the AC gain the modelled step came out 3.2 mV short. The gain is now the slope between two large-signal operating points of each loop.
+- The block frame ran in the first frame after reset, where VCM still moves by some tens of uV and VCV by 14 times that. The frame is now the second after reset.
+- VX was taken just before PHI2 rises, but the difference amplifier's op-amp still moves VX by about 2 mV after AZ opens, well into the transfer, so the gain came out wrong. The autozero charge is now taken from VX at r0.
+- DAC steps taken with TOP 0.4 V away from VCMC differed by 0.12% between the MSB and LSB groups, because the comparator's input capacitance changes with TOP and cancels only near balance. The trials are now taken near the code (240 and 242), and the group weights are the unit counts of the cell.
+
+With these the model meets row model at every corner: model_diff_lsb is 0 at tt and ss and 1 at ff (`signoff sim signoff/seacdc.toml transfer --corner C --samples 0` on the merged model branch, extracted converter).
+
+### Tool traps in the flow bench
+- In OpenROAD 26Q2, `sta::max_fanout_violation_count` crashes with signal 11 when no limit report has run in the session. benches/flow.tcl runs `report_check_types -max_slew -max_capacitance -max_fanout -violators` first.
+- When detailed routing is clean, 5_route_drc.rpt is empty, so an empty file cannot tell a clean route from a missing one. The bench counts the DRC markers stored in 6_final.odb and fails when the marker list is absent.
 
 ## Crossings
 We ran the shortest bench of each block once, outside CI, at the crossings of the specification's ranges: ss devices at 1.98 V and 0 C (ss_high_vdd), ff devices at 1.62 V and 85 C (ff_low_vdd), ss devices with low resistors and MIM (ss_low_rc) and ff devices with high (ff_high_rc). `make crossings` runs them from crossings/seacdc.toml, which includes signoff/seacdc.toml and adds the corners that it lacks, and leaves build/crossings.txt. The run below is on commit dc5db40, with the converter extracted.
