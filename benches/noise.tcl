@@ -46,41 +46,11 @@ set temperature [corner_value TEMP {^\s*\.temp\s+(\S+)}]
 # its nodes renamed, so the measured values follow the cells. For the drawn converter
 # that is its extraction, whose wiring capacitance between the same two nets is
 # copied too.
-proc capacitor_copies {path cell from to prefix renames} {
-    set copies {}
-    set inside 0
-    foreach line [split [read_text $path] \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
-            set inside [string equal -nocase $name $cell]
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {[regexp -nocase {^\s*\.ends} $line]} {
-            set inside 0
-        } elseif {[regexp -nocase {^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__cap_mim_m3_1\s+[^$]*)} \
-                $line -> name top bottom rest]} {
-            if {[string equal -nocase $top $from] && [string equal -nocase $bottom $to]} {
-                lappend copies "X$prefix$name [dict get $renames $from] [dict get $renames $to] [string trim $rest]"
-            }
-        } elseif {[regexp -nocase {^\s*(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name first second value]} {
-            if {[string equal -nocase "$first $second" "$from $to"] || [string equal -nocase "$second $first" "$from $to"]} {
-                lappend copies "C$prefix$name [dict get $renames $from] [dict get $renames $to] $value"
-            }
-        }
-    }
-    if {[llength $copies] == 0} {
-        error "no MIM capacitor from $from to $to in $cell of $path"
-    }
-    return $copies
-}
-
 set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-set feedback [capacitor_copies $netlist cvc SENSE VCV cf {SENSE cf_top VCV 0}]
-set reference [capacitor_copies $netlist cvc SENSE PLATE cr {SENSE cr_top PLATE 0}]
-set input [capacitor_copies [file join $root cells sca.spice] sca SUM VCV ca {SUM ca_top VCV 0}]
-set back [capacitor_copies [file join $root cells sca.spice] sca SUM PLATE cb {SUM cb_top PLATE 0}]
+set feedback [seacdc::model::capacitor_copies $netlist cvc SENSE VCV cf {SENSE cf_top VCV 0}]
+set reference [seacdc::model::capacitor_copies $netlist cvc SENSE PLATE cr {SENSE cr_top PLATE 0}]
+set input [seacdc::model::capacitor_copies [file join $root cells sca.spice] sca SUM VCV ca {SUM ca_top VCV 0}]
+set back [seacdc::model::capacitor_copies [file join $root cells sca.spice] sca SUM PLATE cb {SUM cb_top PLATE 0}]
 
 # DECK
 proc deck_text {} {
@@ -105,7 +75,7 @@ proc deck_text {} {
     lappend lines "xcvc sense exc vcv vcv vcm vref_cvc phi1 phi1d phi2 ib_cvc vdd 0 cvc"
     lappend lines "csensor exc sense {5.19p + 55f*$pressure}" "cexcpad exc 0 2p" "csensepad sense 0 2p"
     lappend lines "rhold sense vcv 10g noisy=0"
-    foreach line [capacitor_copies [file join $root cells sca.spice] sca SUM VCV load {SUM 0 VCV vcv}] {
+    foreach line [seacdc::model::capacitor_copies [file join $root cells sca.spice] sca SUM VCV load {SUM 0 VCV vcv}] {
         lappend lines $line
     }
     lappend lines ""
@@ -129,8 +99,8 @@ proc deck_text {} {
     lappend lines "* the middle of its range, and the DAC cell samples it."
     lappend lines "icam ib_am 0 5u" "rrefam vrefs vref_am 10" "vset vset 0 {-vref/4}"
     lappend lines "xamp vcm sum_am vx_am ib_am vdd 0 opamp"
-    foreach line [concat [capacitor_copies [file join $root cells sca.spice] sca SUM VCV am {SUM sum_am VCV vcm}] \
-                        [capacitor_copies [file join $root cells sca.spice] sca SUM PLATE am {SUM sum_am PLATE vx_am}]] {
+    foreach line [concat [seacdc::model::capacitor_copies [file join $root cells sca.spice] sca SUM VCV am {SUM sum_am VCV vcm}] \
+                        [seacdc::model::capacitor_copies [file join $root cells sca.spice] sca SUM PLATE am {SUM sum_am PLATE vx_am}]] {
         lappend lines $line
     }
     lappend lines "rfbam vx_am sum_am 10g noisy=0" "rsetam vset sum_am 10g noisy=0"
