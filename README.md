@@ -42,7 +42,7 @@ The full datasheet, with the result at each corner, the model's parameters, the 
 
 The power figure of the convert bench covers the analog blocks and the kit cells at the logic's boundary. The logic's own 0.45 uW comes from the flow's power report (OpenSTA at tt_025C_1v80 and 250 kHz, routed parasitics, default activity) and is added in the second figure. The offset with mismatch (reported, five samples) is at most 1.9 LSB.
 
-The drawn converter has a configuration of its own, signoff/cvc.toml, which `signoff run` passes: no DRC error in the kit's KLayout deck or in Magic's full rules, LVS matched (106 devices), and row cvc_settling met on the extraction at tt, ss and ff, 0 and 85 C (at most 0.065 mV). The layout is 310.5 x 265.5 um and is drawn by layout/cvc.tcl from the kit's Magic device generators; doc/cvc_layout.png shows it.
+The drawn converter has a configuration of its own, signoff/cvc.toml, which `signoff run` passes: no DRC error in the kit's KLayout deck or in Magic's full rules, LVS matched (106 devices), and row cvc_settling met on the extraction at tt, ss and ff, 0 and 85 C (at most 0.056 mV). The layout is 310.5 x 265.5 um and is drawn by layout/cvc.tcl from the kit's Magic device generators; doc/cvc_layout.png shows it.
 
 The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), and ss_rc and ff_rc, which add resistor and MIM spread to ss and ff. The project adds ss_low_rc, slow devices with low resistors and MIM, a crossing of the specification's ranges. With MIM spread the untrimmed span moves, from 74.6 to 123.2 kPa for code zero and from 104.6 to 161.6 kPa for full scale (bench span, reported only).
 

@@ -127,7 +127,7 @@ The rows of the design review kept as project rows, and the drawn converter's ow
 | Settling at 103 kPa with low MIM (settling_low_mim) | at most 0.9 mV | 0.019 mV | ss_low_rc, 0 and 85 C | extracted | settling |
 | DAC half unit (dac_half_unit) | 0.47 to 0.53 code | 0.488 to 0.509 | every corner | schematic | dac |
 | Lowest SENSE level at the excitation edges (sense_dip) | at least 0 V | 0.118 V | every corner, 0 and 85 C | extracted | settling |
-| Drawn converter, settling at 130 kPa (cvc_settling, signoff/cvc.toml) | at most 0.9 mV | at most 0.065 mV | tt, ss, ff, 0 and 85 C | extracted | cvc_settling |
+| Drawn converter, settling at 130 kPa (cvc_settling, signoff/cvc.toml) | at most 0.9 mV | at most 0.056 mV | tt, ss, ff, 0 and 85 C | extracted | cvc_settling |
 | Drawn converter, DRC and LVS (signoff/cvc.toml) | no error, match | no error, 106 devices matched | | layout | |
 
 Every binding row is met, so signoff/pending lists nothing of the specification. The one row not met is the stretch goal for INL, which gates nothing.

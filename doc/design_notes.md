@@ -125,3 +125,5 @@ With the logic as digital events a whole-circuit run is dominated by the analog 
 | startup | 6 | 4 s | 1 s | under 1 s |
 
 The spec check took 210 s and the two planted faults 43 s. The first build's transistor-level logic cost 536 s for a convert run at ss and 1660 s for a transfer at ss, and its spec check took 2034 s. The plan's 30 s for a run of start-up, one frame and eight more cycles (116 us) is now met for convert, at about 18 s scaled from the three-frame run. A clean-clone run of .ci/run (build, tcltest cases and both configurations) took 6.5 minutes on 8 CPUs and 41.5 minutes of CPU in all, so on 2 CPUs it should take about 21 minutes, inside the 30 minutes that CI aims at. A run on 2 CPUs was not made.
+
+The model, the logic bench and the flow added three costs, measured in the clean-clone run of .ci/run on commit 6f0a8d3 (8 CPUs). The transfer bench's block runs for the model take 7.2 to 7.9 s of analysis beside 123 to 131 s for the whole circuit. The flow bench took 78 s of wall time and the logic bench under 2 s. The whole run took 5.9 minutes and 38.3 minutes of CPU, with the seacdc spec check at 260 s and its four faults at 62 s. At about 19 minutes on 2 CPUs it stays inside the 30 minutes that CI aims at, although a run on 2 CPUs was not made.
