@@ -78,7 +78,7 @@ While RST_N is low, PHI1, PHI1D, AZ and SAMPLE are high, PHI2 is low, CODE is ze
 
 ## Performance
 
-Every figure below is from one run of `signoff run signoff/seacdc.toml` on the merge of the model, logic and flow work (2026-12-23, 8 CPUs), the command that CI runs, unless the row names another run. The tables it left are build/signoff/seacdc/spec/table.md and values.csv. The Source column says what each figure was simulated on:
+Every figure below is from one run of `signoff run signoff/seacdc.toml` on the merge of the model, logic and flow work (2026-12-23, 8 CPUs), the command that CI runs, unless the row names another run. The tables it left are build/signoff/seacdc/spec/table.md and values.csv. The clean-clone run of .ci/run on commit 6f0a8d3 gave the same value for every row. The Source column says what each figure was simulated on:
 - extracted: the converter (cvc, with its op-amp, switches and capacitors) simulated from its extracted layout, every other analog block from its schematic. In the whole-circuit rows the logic runs as its synthesised gate netlist in Icarus inside ngspice, with kit cells on transistors at every signal that crosses its boundary.
 - schematic: the blocks of the bench simulated from their schematics only.
 - model: the real-number model, with parameters from block runs at the same corner.
