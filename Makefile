@@ -19,6 +19,7 @@ CTRL_VVP := build/cosim/ctrl.vvp
 CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LAYOUT_GDS := build/layout/cvc.gds
 LAYOUT_SOURCES := layout/cvc.tcl layout/place.tcl layout/netlist.tcl cells/cvc.spice cells/opamp.spice
+SCREENED := build/layout/cvc_screened.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all views ctrl layout layout-picture convert test tcltest signoff logic flow review-phi1d crossings records plots clean
@@ -42,7 +43,7 @@ $(CTRL_VVP): $(CTRL_V)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ctrl -o $@ \
 	  $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $(CTRL_V)
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(SCREENED)
 
 # Magic exits 0 after a script error, so the GDS, written last, is the test of success
 $(LAYOUT_GDS): $(LAYOUT_SOURCES)
@@ -50,6 +51,12 @@ $(LAYOUT_GDS): $(LAYOUT_SOURCES)
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cvc.tcl > magic.log 2>&1 < /dev/null
 	@test -s $@ || { grep -v '^Diagnostic' build/layout/magic.log | tail -20; exit 1; }
+
+# The netlist that the converter signs off on: capacitance extracted with the MIM top
+# plate between metal3 and metal4, as in silicon. The kit's plane order puts it above
+# every metal and counts about 0.083 fF of wiring for each um2 of MIM.
+$(SCREENED): $(LAYOUT_GDS) layout/screened.tcl
+	tclsh layout/screened.tcl $(LAYOUT_GDS) cvc $@
 
 layout-picture: $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_GDS) doc/cvc_layout.png

@@ -6,81 +6,81 @@
 XA VCM SENSE AOUT IB VDD VSS opamp
 
 * FEEDBACK CAPACITOR
-* Cf is 10 units of 0.187 pF. Top plates face the virtual ground.
-* Magic extracts about 10 fF of fringe from each drawn unit to its bottom plate on top
-* of the device model, so units are drawn at 9.24 um and come to 0.187 pF extracted.
-* The schematic alone is therefore 5% low in Cf and Cref and reads the span about
-* 10 kPa low; every bench simulates the extraction.
-XCF0 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ 0.187 pF extracted, ten make Cf
-XCF1 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cf unit
-XCF2 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cf unit
-XCF3 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cf unit
-XCF4 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cf unit
-XCF5 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cf unit
-XCF6 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cf unit
-XCF7 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cf unit
-XCF8 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cf unit
-XCF9 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cf unit
+* Cf is 10 units. Top plates face the virtual ground. On the device model a 9.43 um
+* unit holds 183.55 fF, and the wiring of the drawn array adds 36 fF from SENSE to VCV,
+* so Cf is 1871.5 fF as drawn (bench capacitors). The units are sized on the extraction
+* with the MIM top plate screening metal4 from metal3, as in silicon.
+XCF0 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ 183.55 fF on the model, ten and 36 fF of wiring make Cf
+XCF1 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cf unit
+XCF2 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cf unit
+XCF3 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cf unit
+XCF4 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cf unit
+XCF5 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cf unit
+XCF6 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cf unit
+XCF7 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cf unit
+XCF8 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cf unit
+XCF9 SENSE VCV sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cf unit
 
 * REFERENCE CAPACITOR
-* Cref is 56 units of the Cf unit plus one trim instance of 0.107 pF, 10.58 pF in all.
-XCR0 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ same unit as Cf, so Cref and Cf track
-XCR1 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR2 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR3 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR4 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR5 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR6 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR7 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR8 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR9 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR10 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR11 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR12 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR13 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR14 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR15 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR16 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR17 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR18 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR19 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR20 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR21 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR22 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR23 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR24 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR25 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR26 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR27 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR28 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR29 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR30 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR31 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR32 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR33 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR34 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR35 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR36 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR37 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR38 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR39 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR40 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR41 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR42 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR43 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR44 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR45 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR46 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR47 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR48 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR49 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR50 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR51 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR52 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR53 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR54 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCR55 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=9.24 $ Cref unit
-XCRT SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.24 l=8.69 $ trim, sets code zero at 98 kPa extracted
+* Cref is 56 units of the Cf unit and one trim instance. The wiring adds 133 fF from
+* SENSE to PLATE, so Cref is 10580.1 fF as drawn, the sensor at 98 kPa.
+XCR0 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ same unit as Cf, so Cref and Cf track
+XCR1 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR2 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR3 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR4 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR5 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR6 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR7 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR8 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR9 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR10 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR11 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR12 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR13 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR14 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR15 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR16 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR17 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR18 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR19 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR20 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR21 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR22 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR23 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR24 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR25 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR26 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR27 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR28 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR29 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR30 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR31 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR32 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR33 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR34 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR35 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR36 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR37 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR38 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR39 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR40 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR41 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR42 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR43 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR44 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR45 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR46 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR47 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR48 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR49 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR50 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR51 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR52 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR53 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR54 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCR55 SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ Cref unit
+XCRT SENSE PLATE sky130_fd_pr__cap_mim_m3_1 w=9.43 l=8.61 $ trim, 167.8 fF on the model, sets Cref to 10.580 pF with its wiring
 
 * RESET SWITCH
 * Minimum size, so its injection is small. It is the only switch whose charge reaches V1 and V2 unequally.
