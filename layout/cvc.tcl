@@ -13,7 +13,7 @@ set cvc [netlist::read [file join $root cells cvc.spice]]
 set opamp [netlist::read [file join $root cells opamp.spice]]
 
 load cvc -silent
-place::begin cvc [file join $out cells]
+place::begin cvc [file join $out cvc_cells]
 
 # SWITCHES AND DRIVERS
 # Nets as drain gate source body, in SPICE node order.
@@ -36,50 +36,7 @@ set switches {
     XN3B {PHI2_T PHI2_B VSS VSS}
 }
 
-# Fingers of at most 4 um, grouped into one row for each model, finger size and well
-set groups [dict create]
-foreach {name nets} $switches {
-    lassign [netlist::size $cvc $name] width length
-    set model [dict get [netlist::device $cvc $name] model]
-    set fingers [expr {max(1, int(ceil($width / 4.0 - 1e-9)))}]
-    set finger [place::grid [expr {$width / $fingers}]]
-    lassign $nets drain gate source body
-    set key [list $model $finger $length $body]
-    for {set i 0} {$i < $fingers} {incr i} {
-        dict lappend groups $key [list $gate $source $drain]
-    }
-}
-
-set y 0
-foreach key [lsort -index 3 [dict keys $groups]] {
-    lassign $key model finger length body
-    set cell [place::mos $model $finger $length]
-    set y [place::row $cell $body [dict get $groups $key] 0 $y]
-}
-
-# MATCHED AND FINGERED ROWS
-# A matched pair is split into equal fingers and placed in rows by letter patterns.
-proc matched_rows {model first second fingers units patterns body} {
-    global opamp y
-    lassign [netlist::size $opamp $first] width length
-    if {[netlist::size $opamp $second] ne [list $width $length]} {
-        error "$first and $second differ in size"
-    }
-    set cell [place::mos $model [place::grid [expr {$width / $fingers}]] $length]
-    foreach pattern $patterns {
-        set row [lmap letter [split $pattern ""] {dict get $units $letter}]
-        set y [place::row $cell $body $row 0 $y]
-    }
-}
-
-# A wide device is split into fingers of at most 13 um in one row.
-proc fingered_row {model name body terminals} {
-    global opamp y
-    lassign [netlist::size $opamp $name] width length
-    set fingers [expr {int(ceil($width / 13.0 - 1e-9))}]
-    set cell [place::mos $model [place::grid [expr {$width / $fingers}]] $length]
-    set y [place::row $cell $body [lrepeat $fingers $terminals] 0 $y]
-}
+set y [place::switch_rows $cvc $switches 0]
 
 # INPUT PAIR
 # Eight fingers each, common centroid across two rows, a dummy at each end.
@@ -89,7 +46,7 @@ set pair_units {
     B {VCM TAIL D2}
     D {TAIL TAIL TAIL}
 }
-matched_rows sky130_fd_pr__pfet_01v8 XM1 XM2 8 $pair_units {DABBAABBAD DBAABBAABD} TAIL
+set y [place::matched_rows $opamp sky130_fd_pr__pfet_01v8 XM1 XM2 8 $pair_units {DABBAABBAD DBAABBAABD} TAIL $y]
 
 # RESET SWITCH
 # Its own row beside the input pair, with short tracks to the SENSE and VCV spines
@@ -98,12 +55,12 @@ set cell [place::mos sky130_fd_pr__nfet_01v8 $width $length]
 set y [place::row $cell VSS {{RST_G SENSE VCV}} 0 $y]
 
 # OUTPUT STAGE
-fingered_row sky130_fd_pr__nfet_01v8 XM6 VSS {D2 VSS AOUT}
-fingered_row sky130_fd_pr__pfet_01v8 XM7 VDD {IB VDD AOUT}
+set y [place::fingered_row $opamp sky130_fd_pr__nfet_01v8 XM6 VSS {D2 VSS AOUT} $y]
+set y [place::fingered_row $opamp sky130_fd_pr__pfet_01v8 XM7 VDD {IB VDD AOUT} $y]
 
 # BIAS MIRROR
-fingered_row sky130_fd_pr__pfet_01v8 XMB VDD {IB VDD IB}
-fingered_row sky130_fd_pr__pfet_01v8 XMT VDD {IB VDD TAIL}
+set y [place::fingered_row $opamp sky130_fd_pr__pfet_01v8 XMB VDD {IB VDD IB} $y]
+set y [place::fingered_row $opamp sky130_fd_pr__pfet_01v8 XMT VDD {IB VDD TAIL} $y]
 
 # MIRROR LOAD
 # Two fingers each, common centroid across two rows, a dummy at each end
@@ -112,7 +69,7 @@ set mirror_units {
     B {D1 VSS D2}
     D {VSS VSS VSS}
 }
-matched_rows sky130_fd_pr__nfet_01v8 XM3 XM4 2 $mirror_units {DABD DBAD} VSS
+set y [place::matched_rows $opamp sky130_fd_pr__nfet_01v8 XM3 XM4 2 $mirror_units {DABD DBAD} VSS $y]
 
 # NULLING RESISTOR
 lassign [netlist::size $opamp XRZ] width length
