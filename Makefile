@@ -17,8 +17,8 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addprefix $(bench):,$(CRO
 CTRL_V := build/ctrl/ctrl.v
 CTRL_VVP := build/cosim/ctrl.vvp
 CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-LAYOUT_GDS := build/layout/cvc.gds
-LAYOUT_SOURCES := layout/cvc.tcl layout/place.tcl layout/netlist.tcl cells/cvc.spice cells/opamp.spice
+LAYOUT_GDS := build/layout/cvc.gds build/layout/sca.gds
+LAYOUT_SOURCES := layout/place.tcl layout/netlist.tcl cells/opamp.spice
 SCREENED := build/layout/cvc_screened.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -45,21 +45,25 @@ $(CTRL_VVP): $(CTRL_V)
 
 layout: $(LAYOUT_GDS) $(SCREENED)
 
-# Magic exits 0 after a script error, so the GDS, written last, is the test of success
-$(LAYOUT_GDS): $(LAYOUT_SOURCES)
-	rm -rf build/layout
+# Each block clears only its own cells, so that one rule never deletes the other's output.
+# Magic exits 0 after a script error, so the GDS, written last, is the test of success.
+build/layout/cvc.gds: layout/cvc.tcl cells/cvc.spice
+build/layout/sca.gds: layout/sca.tcl cells/sca.spice
+$(LAYOUT_GDS): build/layout/%.gds: $(LAYOUT_SOURCES)
+	rm -rf build/layout/$*_cells $@ build/layout/$*.log
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cvc.tcl > magic.log 2>&1 < /dev/null
-	@test -s $@ || { grep -v '^Diagnostic' build/layout/magic.log | tail -20; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	@test -s $@ || { grep -v '^Diagnostic' build/layout/$*.log | tail -20; exit 1; }
 
 # The netlist that the converter signs off on: capacitance extracted with the MIM top
 # plate between metal3 and metal4, as in silicon. The kit's plane order puts it above
 # every metal and counts about 0.083 fF of wiring for each um2 of MIM.
-$(SCREENED): $(LAYOUT_GDS) layout/screened.tcl
-	tclsh layout/screened.tcl $(LAYOUT_GDS) cvc $@
+$(SCREENED): build/layout/cvc.gds layout/screened.tcl
+	tclsh layout/screened.tcl build/layout/cvc.gds cvc $@
 
 layout-picture: $(LAYOUT_GDS)
-	$(PYTHON_EXE) layout/picture.py $(LAYOUT_GDS) doc/cvc_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/cvc.gds doc/cvc_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/sca.gds doc/sca_layout.png
 
 # Bench sensor at 100 and 130 kPa, whole circuit on transistors
 convert: views

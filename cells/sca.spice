@@ -64,12 +64,4 @@ XP12B REF_ON AMP_D REF_ON_S VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.
 XN13 REF_B REF_ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ drives the VREF plate switch
 XP13 REF_B REF_ON VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the VREF plate switch
 
-* WIRE LOADS
-CW1 SUM VSS 20f
-CW2 VX VSS 20f
-CW3 PLATE VSS 20f
-* The op-amp's output wiring, kept here because cells/opamp.spice carries no wire
-* loads now that cvc draws it. Its inner nodes D2 and TAIL had 5 fF each, small
-* beside the gate of XM6 on D2 and the pair's sources on TAIL, and are left out.
-CW4 AOUT VSS 10f
 .ends sca
