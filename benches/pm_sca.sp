@@ -11,7 +11,7 @@ pm_sca: difference-amplifier op-amp in its autozero and amplify loops
 * excited in its own .ac run. The chain around it is as built, biased by its own bias
 * cell, with the converter driving VCV and the DAC on VX in the states of that phase.
 
-.param va=1 ia=0 pkpa=132
+.param va=1 ia=0 pkpa=132 vxhold=0.83
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -37,8 +37,9 @@ cloadz cmpz 0 5f
 * AMPLIFY LOOP
 * r8 to r0: AZ low, converter in transfer, DAC sampling VX, so VX carries the whole
 * array. SENSE and the summing node have no DC path here. Servos through 10 Gohm set
-* VCV to VCM and VX to 0.9 V, where the output switch conducts least, and are filtered
-* below 1 nHz, so they are open at every analysis frequency.
+* VCV to VCM and VX to VXHOLD, and are filtered below 1 nHz, so they are open at every
+* analysis frequency. VXHOLD is where the drawn output switch is weakest at ss, 0 C,
+* 1.62 V: the sca_switch bench peaks there at 5.8 kohm, against 3.0 kohm at 0.9 V.
 xbiasa vdd 0 vref high vcma vcmca ibca ibsa ibka bias
 viba ibsa_cell ibsa 0
 xcvca sensea exca vcva vcva vcma vref 0 0 high ibca vdd 0 cvc
@@ -57,7 +58,7 @@ eservoc servoc 0 vol='v(vcma) + 100*(v(vcvfilterc) - v(vcma))'
 rservoc servoc sensea 1e10
 rfiltera vxa vxfiltera 1e9
 cfiltera vxfiltera 0 1
-eservoa servoa 0 vol='v(vcma) + 100*(v(vxfiltera) - 0.9)'
+eservoa servoa 0 vol='v(vcma) + 100*(v(vxfiltera) - vxhold)'
 rservoa servoa xscaa.sum 1e10
 
 .control
