@@ -99,8 +99,9 @@ set cell [place::resistor $width $length]
 set y [place::row $cell VSS {{XA_Z XA_D2}} 0 $y]
 
 # SPINES
-# SUM and VX come first, next to the rows, so that the autozero switch reaches both
-# over the shortest tracks.
+# SUM is the last spine, next to the capacitors, so that no other net's track passes
+# under it. Each crossing coupled a logic net to SUM and added to the autozero
+# injection.
 set ports {VCV VX AOUT VCM VREF AZ IB VDD VSS}
 set inner {}
 foreach net {
@@ -109,12 +110,8 @@ foreach net {
 } {
     lappend inner $net $net
 }
-set order {SUM VX}
-foreach net [concat $ports [dict keys $inner]] {
-    if {$net ni $order} {
-        lappend order $net
-    }
-}
+set order [lsearch -all -inline -not -exact [concat $ports [dict keys $inner]] SUM]
+lappend order SUM
 set spine_right [place::spines $order]
 
 # CAPACITORS
