@@ -43,23 +43,21 @@ set temperature [corner_value TEMP {^\s*\.temp\s+(\S+)}]
 
 # CAPACITOR COPIES
 # Each capacitor that sets a gain is copied from the netlist that is simulated, with
-# its nodes renamed, so the measured values follow the cells. For the drawn converter
-# that is its extraction, whose wiring capacitance between the same two nets is
-# copied too.
+# its nodes renamed, so the measured values follow the cells. For a drawn block that
+# is its extraction, whose wiring capacitance between the same two nets is copied too.
 set netlist [file normalize $::env(SIGNOFF_NETLIST)]
 set feedback [seacdc::model::capacitor_copies $netlist cvc SENSE VCV cf {SENSE cf_top VCV 0}]
 set reference [seacdc::model::capacitor_copies $netlist cvc SENSE PLATE cr {SENSE cr_top PLATE 0}]
-set input [seacdc::model::capacitor_copies [file join $root cells sca.spice] sca SUM VCV ca {SUM ca_top VCV 0}]
-set back [seacdc::model::capacitor_copies [file join $root cells sca.spice] sca SUM PLATE cb {SUM cb_top PLATE 0}]
+set input [seacdc::model::capacitor_copies $netlist sca SUM VCV ca {SUM ca_top VCV 0}]
+set back [seacdc::model::capacitor_copies $netlist sca SUM PLATE cb {SUM cb_top PLATE 0}]
 
 # DECK
 proc deck_text {} {
-    global root vdd vref pressure feedback reference input back folder
+    global root vdd vref pressure feedback reference input back folder netlist
     set lines [list "* noise estimate"]
     lappend lines ".include \"$::env(SIGNOFF_HEADER)\""
     lappend lines ".include \"$::env(SIGNOFF_NETLIST)\""
     lappend lines ".include \"$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\""
-    lappend lines ".include \"[file join $root cells sca.spice]\""
     lappend lines ".option sparse" ""
 
     lappend lines "* SUPPLIES"
@@ -75,7 +73,7 @@ proc deck_text {} {
     lappend lines "xcvc sense exc vcv vcv vcm vref_cvc phi1 phi1d phi2 ib_cvc vdd 0 cvc"
     lappend lines "csensor exc sense {5.19p + 55f*$pressure}" "cexcpad exc 0 2p" "csensepad sense 0 2p"
     lappend lines "rhold sense vcv 10g noisy=0"
-    foreach line [seacdc::model::capacitor_copies [file join $root cells sca.spice] sca SUM VCV load {SUM 0 VCV vcv}] {
+    foreach line [seacdc::model::capacitor_copies $netlist sca SUM VCV load {SUM 0 VCV vcv}] {
         lappend lines $line
     }
     lappend lines ""
@@ -99,8 +97,8 @@ proc deck_text {} {
     lappend lines "* the middle of its range, and the DAC cell samples it."
     lappend lines "icam ib_am 0 5u" "rrefam vrefs vref_am 10" "vset vset 0 {-vref/4}"
     lappend lines "xamp vcm sum_am vx_am ib_am vdd 0 opamp"
-    foreach line [concat [seacdc::model::capacitor_copies [file join $root cells sca.spice] sca SUM VCV am {SUM sum_am VCV vcm}] \
-                        [seacdc::model::capacitor_copies [file join $root cells sca.spice] sca SUM PLATE am {SUM sum_am PLATE vx_am}]] {
+    foreach line [concat [seacdc::model::capacitor_copies $netlist sca SUM VCV am {SUM sum_am VCV vcm}] \
+                        [seacdc::model::capacitor_copies $netlist sca SUM PLATE am {SUM sum_am PLATE vx_am}]] {
         lappend lines $line
     }
     lappend lines "rfbam vx_am sum_am 10g noisy=0" "rsetam vset sum_am 10g noisy=0"

@@ -45,7 +45,7 @@ proc deck_text {} {
     set lines [list "* seacdc transfer, one pressure a frame"]
     lappend lines ".include \"[file normalize $::env(SIGNOFF_HEADER)]\""
     lappend lines ".include \"[file normalize $::env(SIGNOFF_NETLIST)]\""
-    foreach file {cells/sca.spice cells/seacdc.spice benches/ctrl_cosim.sp benches/fixture.sp} {
+    foreach file {cells/seacdc.spice benches/ctrl_cosim.sp benches/fixture.sp} {
         set path [file join $root $file]
         if {![file exists $path]} {
             error "missing $path"
@@ -161,7 +161,6 @@ puts "min_step_lsb = [seacdc::transfer::min_step $codes]"
 # DAC and the comparator, with phases from sources, then trials each DAC bit alone.
 set block_pressure 130
 set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-set sca_cell [file join $root cells sca.spice]
 set fixture [file join $root benches fixture.sp]
 set channel [open $fixture]
 set fixture_text [read $channel]
@@ -173,13 +172,13 @@ if {![regexp -line {^csensepad\s+sense\s+0\s+(\S+)} $fixture_text -> sense_pad]}
 if {[catch {
     set sense_pad_pf [expr {1e12 * [seacdc::model::spice_number $sense_pad]}]
     set sense_wiring_pf [expr {1e12 * [seacdc::model::wiring $netlist cvc SENSE {VCV PLATE}]}]
-    set sum_wiring_pf [expr {1e12 * [seacdc::model::wiring $sca_cell sca SUM {VCV PLATE}]}]
+    set sum_wiring_pf [expr {1e12 * [seacdc::model::wiring $netlist sca SUM {VCV PLATE}]}]
     set feedback [seacdc::model::capacitor_copies $netlist cvc SENSE VCV cf {SENSE cf_top VCV 0}]
     set reference [seacdc::model::capacitor_copies $netlist cvc SENSE PLATE cr {SENSE cr_top PLATE 0}]
-    set input [seacdc::model::capacitor_copies $sca_cell sca SUM VCV ca {SUM ca_top VCV 0}]
-    set back [seacdc::model::capacitor_copies $sca_cell sca SUM PLATE cb {SUM cb_top PLATE 0}]
-    set amplify_input [seacdc::model::capacitor_copies $sca_cell sca SUM VCV am {SUM sum_am VCV vcm_am}]
-    set amplify_back [seacdc::model::capacitor_copies $sca_cell sca SUM PLATE am {SUM sum_am PLATE vx_am}]
+    set input [seacdc::model::capacitor_copies $netlist sca SUM VCV ca {SUM ca_top VCV 0}]
+    set back [seacdc::model::capacitor_copies $netlist sca SUM PLATE cb {SUM cb_top PLATE 0}]
+    set amplify_input [seacdc::model::capacitor_copies $netlist sca SUM VCV am {SUM sum_am VCV vcm_am}]
+    set amplify_back [seacdc::model::capacitor_copies $netlist sca SUM PLATE am {SUM sum_am PLATE vx_am}]
 } message]} {
     puts stderr "transfer: $message"
     exit 1
@@ -189,8 +188,7 @@ proc common_lines {title} {
     global root
     set lines [list "* $title"]
     lappend lines ".include \"[file normalize $::env(SIGNOFF_HEADER)]\""
-    lappend lines ".include \"[file normalize $::env(SIGNOFF_NETLIST)]\""
-    lappend lines ".include \"[file join $root cells sca.spice]\"" ""
+    lappend lines ".include \"[file normalize $::env(SIGNOFF_NETLIST)]\"" ""
     return $lines
 }
 
