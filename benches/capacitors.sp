@@ -3,11 +3,12 @@ seacdc capacitors: converter Cf and Cref as drawn, device model and wiring
 .include cells/opamp.spice
 .include cells/cvc.spice
 
-* Every switch of the converter is open and SENSE is held at VCM, so the current
-* into SENSE from a driven plate is that plate's capacitance alone: the MIM units
-* on the device model and the wiring that the extraction adds. Cf is driven from
-* VCV in one copy and Cref from its bottom plate in the other, and every other net
-* is held, so that no floating plate passes charge along.
+* Every switch of the converter is open and SENSE is held at VCM's level by its own
+* source, so the current into SENSE from a driven plate is that plate's capacitance
+* alone: the MIM units on the device model and the wiring of the extraction. The
+* bias cell's VCM would not do, because the measuring current moves it by tens of mV.
+* Cf is driven from VCV in one copy and Cref from its bottom plate in the other, and
+* every other net is held, so that no floating plate passes charge along.
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

@@ -39,8 +39,24 @@ The first event-driven runs stopped on "Error: time reversal (...) in Icarus Shi
 
 The input bridges now pass a crossing on after 1 ps, and the cell models are compiled with no delay (`-DUNIT_DELAY=`), so Icarus answers at the time of its input. With the 1 ps bridges alone, convert at tt and in mismatch samples 1 to 3 ran clean but convert at ss still stopped. With both changes convert at ss ran clean. Compiled with no delay, the gate netlist passes the logic bench as well (benches/logic_tb.sv and benches/reset_tb.sv, run once by hand with `-DUNIT_DELAY=`, 0 failures and no unknown output). The logic's own timing is the flow's to prove.
 
-### Extracted MIM fringe moved code zero
-With Cf and Cref units drawn at 9.52 um, the extracted converter put code zero at 107.1 kPa and full scale at 144.9 kPa, against 98.0 and 132.0 on the schematic (span bench at tt with the converter extracted). Magic adds about 10 fF of fringe from each unit's top plate to its bottom plate on top of the kit's device model, and wiring adds 0.54 pF from SENSE to the Cref plate and 0.11 pF from SENSE to VCV. Cref and Cf grow together, but the sensor does not. The units are now drawn at 9.24 um and the trim unit at 9.24 x 8.69 um, which gives 1.871 pF and 10.580 pF extracted (noise bench at tt, which copies both with their wiring from the extraction) and codes 15 and 241 at tt (convert). The schematic alone now reads the span about 10 kPa low, which is why every bench takes the extraction.
+### Capacitors sized to an extraction artefact
+With Cf and Cref units drawn at 9.52 um, signoff's extraction of the converter put code zero at 107.1 kPa and full scale at 144.9 kPa, against 98.0 and 132.0 on the schematic (span bench at tt). The units were then shrunk to 9.24 um, and the trim unit to 9.24 x 8.69 um, until that extraction read 1.871 and 10.580 pF, and every binding row was met on it.
+
+The design review then found that most of the added capacitance is not in silicon (R23 in doc/design_review.rst). The kit's Magic technology file orders the MIM top-plate plane (cap1) after every metal in its extraction plane order, so the metal4 that contacts each top plate couples straight through to the metal3 bottom plate, on top of the device model that already holds the unit's area and edge terms. One 9.24 um generator unit extracts 8.17 fF between its plates that way and 1.09 fF with cap1 between metal3 and metal4 (tcltest screened-3.1). On the device model with the screened wiring the 9.24 um converter held 1803.9 fF and 10200.4 fF, as the review measured, so it would read about 70 at 100 kPa in silicon.
+
+The layout target now writes a second extraction of the same GDS (layout/screened.tcl) with a copy of the kit's technology file in which cap1 lies between metal3 and metal4 and nothing else is changed. The converter signs off on it through signoff's `extracted` key. On the layout of the 9.24 um units the two extractions differ only on nets that meet a MIM plate:
+
+| Capacitance, 9.24 um units | signoff's extraction | screened extraction |
+|---|---|---|
+| all wiring | 3208 fF | 1942 fF |
+| SENSE to VCV | 107.12 fF | 35.51 fF |
+| SENSE to the Cref plate | 539.00 fF | 131.15 fF |
+| Z to AOUT (across Cc) | 668.16 fF | 43.44 fF |
+
+The units are now 9.43 um and the trim unit 9.43 x 8.61 um, sized on the device model plus the screened wiring. Bench capacitors (`signoff sim signoff/seacdc.toml capacitors --corner tt`, screened extraction) reads Cf = 1871.5 fF and Cref = 10580.1 fF, so code zero at 98.00 kPa and full scale at 132.03 kPa, and convert at tt gives 15, 241 and 15 (218.3 uW). The screened wiring on the 9.43 um layout adds 35.99 fF from SENSE to VCV and 133.27 fF from SENSE to the Cref plate. The schematic alone now reads 1835.5 and 10447 fF, which is why every bench takes the extraction.
+
+### Capacitance read with SENSE held through VCM
+The first cut of bench capacitors held SENSE at the bias cell's VCM. The 1 V drive on Cref passes about 66 uA at 1 MHz into SENSE, and VCM, behind the bias divider, moved by 53 mV, so the current read into SENSE no longer belonged to the driven plate alone. SENSE is now held at VREF/4 by its own source in each copy, every switch of the converter is open, and the bench refuses a reading whose current has more than 2% of loss.
 
 ### Capacitance of the drawn converter read through its op-amp
 A first version of the noise bench measured Cf and Cref on a second instance of the extracted converter, driving VCV or VREF at 100 kHz and reading the current into SENSE. It gave 2.12 pF for Cf with the op-amp unbiased and 2.40 pF with it biased and its output tied to the drive, against 1.87 pF from the capacitors and wiring. With the op-amp outside its loop, the drive moves its first-stage output and tail, and the input pair's gate capacitance passes that on to SENSE. The bench now copies the MIM devices and the wiring capacitors between the two nets from the simulated netlist instead, as it already did for the schematic.
