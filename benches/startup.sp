@@ -32,6 +32,7 @@ xbias vdd 0 vref rst_n vcm vcmc ib_cvc ib_sca ib_cmp bias
 .control
 set num_threads=1
 save i(vsense) i(vsupply) i(vvref) v(vcm) v(vcmc)
+save @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
 tran 20n 120u
 
 * START-UP TIME
@@ -84,5 +85,20 @@ let iref_ua = final*1e6
 echo "ivdd_ua = $&ivdd_ua"
 echo "ivref_ua = $&ivref_ua"
 echo "iref_ua = $&iref_ua"
+
+* START-UP BRANCH
+* XMS3's drain current against the reference current in XM1, once started. A start-up
+* device left partly on still settles, so only this figure shows it.
+let istart = -1
+let icore = -1
+meas tran istart avg @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id] from=100u to=120u
+meas tran icore avg @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] from=100u to=120u
+if icore lt 1e-7
+  echo "error: reference current in XM1 not measured or below 0.1 uA"
+else
+  let startup_branch_pct = 100*abs(istart)/icore
+  echo "startup_branch_pct = $&startup_branch_pct"
+end
+rusage time
 .endc
 .end
