@@ -89,13 +89,17 @@ echo "iref_ua = $&iref_ua"
 * START-UP BRANCH
 * XMS3's drain current against the reference current in XM1, once started. A start-up
 * device left partly on still settles, so only this figure shows it.
-let istart = -1
+let istart = 1
 let icore = -1
 meas tran istart avg @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id] from=100u to=120u
 meas tran icore avg @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] from=100u to=120u
+if istart ge 1
+  echo "error: start-up current in XMS3 not measured"
+end
 if icore lt 1e-7
   echo "error: reference current in XM1 not measured or below 0.1 uA"
-else
+end
+if istart lt 1 and icore ge 1e-7
   let startup_branch_pct = 100*abs(istart)/icore
   echo "startup_branch_pct = $&startup_branch_pct"
 end
