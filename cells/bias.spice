@@ -57,46 +57,128 @@ XMCMS CMFB FAST VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 as=10.44 ad=10.44 ps
 XMCMT CMFA FAST VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ carries no current at balance, small for low injection
 
 * VCM DECOUPLING
-XCCM0 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 40 units of 5 pF, 200 pF for the noise budget
-XCCM1 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM2 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM3 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM4 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM5 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM6 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM7 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM8 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM9 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM10 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM11 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM12 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM13 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM14 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM15 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM16 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM17 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM18 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM19 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM20 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM21 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM22 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM23 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM24 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM25 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM26 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM27 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM28 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM29 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM30 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM31 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM32 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM33 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM34 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM35 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM36 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM37 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM38 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
-XCCM39 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+* 120 units of 28.8 um for 201.1 pF, the 200 pF of the noise budget. The kit's
+* generator draws MIM units of at most 30 um on a side.
+XCCM0 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM1 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM2 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM3 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM4 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM5 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM6 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM7 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM8 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM9 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM10 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM11 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM12 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM13 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM14 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM15 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM16 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM17 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM18 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM19 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM20 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM21 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM22 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM23 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM24 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM25 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM26 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM27 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM28 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM29 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM30 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM31 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM32 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM33 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM34 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM35 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM36 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM37 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM38 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM39 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM40 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM41 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM42 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM43 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM44 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM45 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM46 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM47 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM48 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM49 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM50 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM51 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM52 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM53 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM54 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM55 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM56 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM57 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM58 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM59 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM60 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM61 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM62 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM63 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM64 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM65 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM66 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM67 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM68 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM69 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM70 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM71 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM72 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM73 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM74 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM75 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM76 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM77 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM78 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM79 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM80 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM81 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM82 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM83 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM84 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM85 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM86 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM87 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM88 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM89 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM90 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM91 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM92 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM93 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM94 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM95 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM96 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM97 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM98 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM99 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM100 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM101 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM102 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM103 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM104 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM105 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM106 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM107 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM108 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM109 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM110 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM111 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM112 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM113 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM114 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM115 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM116 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM117 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM118 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
+XCCM119 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
 
 * VCMC DIVIDER
 XRCCT0 VREF CCT1 VSS sky130_fd_pr__res_high_po w=0.69 l=78 $ 3 of 4 units, 6 uA for 28 kohm at VCMC
@@ -114,8 +196,13 @@ XMCCS CCFB FAST VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=2
 XMCCT CCFA FAST VCMC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ narrow, keeps the release step on VCMC near 80 uV
 
 * VCMC DECOUPLING
-XCCC0 VCMC VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 10 pF, with the DAC top plate tau is 0.4 us and kT/C 17 uV
-XCCC1 VCMC VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+* Six units of 28.8 um for 10.06 pF. With the DAC top plate, tau is 0.4 us and kT/C 17 uV.
+XCCC0 VCMC VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCMC's 10.06 pF
+XCCC1 VCMC VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCMC's 10.06 pF
+XCCC2 VCMC VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCMC's 10.06 pF
+XCCC3 VCMC VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCMC's 10.06 pF
+XCCC4 VCMC VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCMC's 10.06 pF
+XCCC5 VCMC VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCMC's 10.06 pF
 
 * WIRE LOADS
 CW1 VN VSS 20f
