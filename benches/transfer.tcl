@@ -39,9 +39,20 @@ proc reading_time {index} {
     return [expr {[frame_start $index] + $::frame_us + 29.5}]
 }
 
+# DAC DEVICES
+# Each mismatch sample draws its own array, in netlist order from one seeded stream,
+# so a deck with other devices ahead draws another. The whole-circuit deck therefore
+# prints every DAC capacitance that it simulates, and the model takes its array from
+# there. A print in the control section runs after the netlist has drawn its values.
+set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+if {[catch {seacdc::model::dac_devices $netlist} dac_devices]} {
+    puts stderr "transfer: $dac_devices"
+    exit 1
+}
+
 # DECK
 proc deck_text {} {
-    global root bits pressures
+    global root bits pressures dac_devices
     set lines [list "* seacdc transfer, one pressure a frame"]
     lappend lines ".include \"[file normalize $::env(SIGNOFF_HEADER)]\""
     lappend lines ".include \"[file normalize $::env(SIGNOFF_NETLIST)]\""
@@ -70,6 +81,7 @@ proc deck_text {} {
     lappend lines "save v(vdd) v(done) [join [lmap bit $bits {string cat v( $bit )}]]"
     lappend lines "tran 1u [expr {$last + 0.5}]u"
     lappend lines "rusage time"
+    lappend lines {*}[seacdc::model::capacitance_lines xdut.xdac $dac_devices]
     for {set index 0} {$index < [llength $pressures]} {incr index} {
         set at [reading_time $index]u
         lappend lines "meas tran level_${index}_vdd find v(vdd) at=$at"
@@ -160,7 +172,6 @@ puts "min_step_lsb = [seacdc::transfer::min_step $codes]"
 # second runs one frame of the converter at 130 kPa into the difference amplifier, its
 # DAC and the comparator, with phases from sources, then trials each DAC bit alone.
 set block_pressure 130
-set netlist [file normalize $::env(SIGNOFF_NETLIST)]
 set sca_cell [file join $root cells sca.spice]
 set fixture [file join $root benches fixture.sp]
 set channel [open $fixture]
@@ -272,7 +283,7 @@ proc loop_deck_text {} {
 set edges {r3 94 f7 112 r8 114 f8 116 r0 146}
 
 proc frame_deck_text {} {
-    global block_pressure edges
+    global block_pressure edges dac_devices
     dict with edges {}
     set lines [common_lines "seacdc model: one frame of the converter, difference amplifier, DAC and comparator"]
     lappend lines ".param tr = 2n"
@@ -331,7 +342,10 @@ proc frame_deck_text {} {
             lappend lines "meas tran ${name}_$suffix find v($node) at=${at}u"
         }
     }
-    lappend lines "rusage time" ".endc" ".end"
+    lappend lines "rusage time"
+    lappend lines {*}[seacdc::model::capacitance_lines xdac $dac_devices]
+    lappend lines {*}[seacdc::model::capacitance_lines xdacref $dac_devices]
+    lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -360,11 +374,14 @@ foreach name {vcm_r3 vcv_r3 vcv_f7 vx_f7 exc_r8 exc_f8 plate_r8 plate_f8 vcv_r0 
     dict set measured $name [log_value $frame_text $name model_frame.log]
 }
 dict set measured vcm [dict get $measured vcm_r3]
-if {[catch {seacdc::model::dac_groups $netlist} groups]} {
-    puts stderr "transfer: $groups"
-    exit 1
+foreach {key log_text log instance} [list dac_array $text transfer.log xdut.xdac \
+        dac_frame $frame_text model_frame.log xdac dac_reference $frame_text model_frame.log xdacref] {
+    if {[catch {seacdc::model::dac_parts $log_text $instance $dac_devices} parts]} {
+        puts stderr "transfer: $parts (see $log)"
+        exit 1
+    }
+    dict set measured $key $parts
 }
-dict set measured dac_groups $groups
 if {[catch {seacdc::model::derive $measured} parameters]} {
     puts stderr "transfer: model parameters: $parameters"
     exit 1

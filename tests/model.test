@@ -5,6 +5,15 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. tcl]
 package require seacdc
 
+# DAC parts in fF of an array of 10 fF units with a half unit of two units in series
+proc ideal_parts {} {
+    set parts {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        dict set parts g$bit [expr {10.0 * 2 ** $bit}]
+    }
+    dict create {*}$parts fixed 2570.0 half_top 10.0 half_bottom 10.0
+}
+
 # Block values of an ideal converter at 130 kPa with a reset switch that lifts V1 by
 # 1 mV, op-amps of gain 1e12 and 1 MHz, 512.5 DAC units and no top-plate parasitic.
 proc ideal_block {} {
@@ -20,7 +29,7 @@ proc ideal_block {} {
         vcm_r3 0.225 vcv_r3 0.225 vcv_f7 $v1 vx_f7 0.225 exc_r8 0.9 exc_f8 0.9 plate_r8 0 plate_f8 0 \
         vcv_r0 $v2 vx_r0 $vx vcmc_first 0.225 top_first $top top_second [expr {$top - 2 * $unit}] \
         vcmc_second 0.225 ref_first [expr {0.225 + 0.5 * $unit}] ref_second [expr {0.225 - 0.5 * $unit}] \
-        dac_groups {1 2 4 8 16 32 64 128}
+        dac_array [ideal_parts] dac_frame [ideal_parts] dac_reference [ideal_parts]
 }
 
 proc rounded {parameters names} {
@@ -59,6 +68,37 @@ test model-1.4 {DAC gain follows a top plate one tenth of a unit low} {
     expr {abs([dict get [seacdc::model::derive $block] dac_fixed_units] - $expected) < 1e-9}
 } 1
 
+# MISMATCH OF THE ARRAY
+# The whole-circuit array has its MSB group 5 fF (half a unit) high, so the mean unit
+# is 5125/512 fF and the MSB weighs 1285 (512/5125) = 128.3746 units.
+test model-1.6 {array weights come from the whole-circuit capacitances} {
+    set block [ideal_block]
+    dict set block dac_array g7 1285.0
+    rounded [seacdc::model::derive $block] {dac_w7 dac_w6 dac_w0 dac_fixed_units dac_half_units dac_top_units}
+} {128.3746 63.9376 0.9990 256.7493 0.4995 0.0000}
+
+# The frame run's group 1 reads 21 fF, so its trial step of 2 units is 2.1 of its mean
+# units: 1/2.1 of the measured level per unit, and the fixed half absorbs the rest.
+test model-1.7 {frame levels are taken in the frame array's own units} {
+    set block [ideal_block]
+    dict set block dac_frame g1 21.0
+    set parts [dict get $block dac_frame]
+    set unit [expr {(2551.0 + 2570.0) / 512}]
+    set weight [expr {21.0 / $unit}]
+    set trial [expr {(2400.0) / $unit}]
+    set top [expr {([dict get $block top_first] - [dict get $block vcmc_first]) / (([dict get $block top_first] - [dict get $block top_second]) / $weight)}]
+    set sampled [expr {($trial + $top - 5.0 / $unit) * 0.9 / (0.9 - [dict get $block vx_r0])}]
+    set expected [expr {257.0 + $sampled - (2551.0 + 2570.0) / $unit}]
+    expr {abs([dict get [seacdc::model::derive $block] dac_fixed_units] - $expected) < 1e-9}
+} 1
+
+test model-1.8 {mismatch of the frame run's array moves no switched weight} {
+    set block [ideal_block]
+    dict set block dac_frame g0 10.5
+    dict set block dac_reference g7 1300.0
+    rounded [seacdc::model::derive $block] {dac_w0 dac_w1 dac_w2 dac_w3 dac_w4 dac_w5 dac_w6 dac_w7}
+} {1.0000 2.0000 4.0000 8.0000 16.0000 32.0000 64.0000 128.0000}
+
 test model-1.5 {ideal closed-loop gain of the difference amplifier} {
     format %.6f [seacdc::model::sca_gain [seacdc::model::derive [ideal_block]]]
 } 0.500000
@@ -78,9 +118,9 @@ test model-2.3 {trials that raise the top plate fail} -body {
     seacdc::model::derive $block
 } -returnCodes error -result {a larger trial does not lower the top plate}
 
-test model-2.4 {DAC groups short of eight fail} -body {
-    seacdc::model::derive [dict replace [ideal_block] dac_groups {1 2 4 8 16 32 64}]
-} -returnCodes error -result {7 DAC groups given, expected 8 (LSB first)}
+test model-2.4 {DAC part missing from the array fails} -body {
+    seacdc::model::derive [dict replace [ideal_block] dac_array [dict remove [ideal_parts] g3]]
+} -returnCodes error -result {dac_array: DAC part g3 is missing or not a positive capacitance}
 
 # HARNESS CODES
 test model-3.1 {codes in order of the pressures} {
@@ -95,8 +135,45 @@ test model-3.3 {missing code fails} -body {
     seacdc::model::read_codes "code 100.0000 15\n" {100 103}
 } -returnCodes error -result {model gave 1 codes for 2 pressures}
 
-test model-3.4 {DAC groups read from the cell} {
-    seacdc::model::dac_groups [file join $here .. cells dac.spice]
-} {1 2 4 8 16 32 64 128}
+# DAC DEVICES AND THEIR PRINTED CAPACITANCES
+proc part_counts {devices} {
+    set counts {}
+    foreach {part path} $devices {
+        dict incr counts $part
+    }
+    return $counts
+}
+
+test model-3.4 {every MIM device of the dac cell in its part} {
+    part_counts [seacdc::model::dac_devices [file join $here .. cells dac.spice]]
+} {g7 128 g6 64 g5 32 g4 16 g3 8 g2 4 g1 2 g0 1 fixed 257 half_top 1 half_bottom 1}
+
+test model-3.5 {paths through the unit arrays} {
+    set devices [seacdc::model::dac_devices [file join $here .. cells dac.spice]]
+    list [lrange $devices 0 1] [lrange $devices end-3 end]
+} {{g7 xg7.x0.x0.x0.x0.x0.x0.x0.xc} {half_top xh0.xc half_bottom xh1}}
+
+# Three parts of one and two devices, printed out of order.
+set small_devices {g1 xg1.x0.xc g0 xg0.xc g1 xg1.x1.xc}
+test model-3.6 {printed capacitances summed by part} {
+    set text "capacitance xd.xg1.x1.xc = 2.5e-15\nnoise\ncapacitance xd.xg0.xc = 1.25e-15\ncapacitance xd.xg1.x0.xc = 3e-15\n"
+    lrange [seacdc::model::dac_parts $text xd $small_devices] 0 3
+} {g0 1.25 g1 5.5}
+
+test model-3.7 {device without a printed capacitance fails} -body {
+    seacdc::model::dac_parts "capacitance xd.xg0.xc = 1e-15\ncapacitance xd.xg1.x0.xc = 1e-15\n" xd $small_devices
+} -returnCodes error -result {no capacitance printed for xd.xg1.x1.xc}
+
+test model-3.8 {capacitance that ngspice could not evaluate fails} -body {
+    seacdc::model::dac_parts "capacitance xd.xg0.xc = 1e-15\ncapacitance xd.xg1.x0.xc = 1e-15\ncapacitance xd.xg1.x1.xc = @c.xd.xg1.x1.xc.c1\[capacitance\]\n" xd $small_devices
+} -returnCodes error -result {capacitance of xd.xg1.x1.xc is "@c.xd.xg1.x1.xc.c1[capacitance]", not a capacitance in farads}
+
+test model-3.9 {capacitance printed twice fails} -body {
+    seacdc::model::dac_parts "capacitance xd.xg0.xc = 1e-15\ncapacitance xd.xg0.xc = 2e-15\n" xd $small_devices
+} -returnCodes error -result {capacitance of xd.xg0.xc printed twice}
+
+test model-3.10 {capacitance in fF where farads are printed fails} -body {
+    seacdc::model::dac_parts "capacitance xd.xg0.xc = 9.2\ncapacitance xd.xg1.x0.xc = 1e-15\ncapacitance xd.xg1.x1.xc = 1e-15\n" xd $small_devices
+} -returnCodes error -result {capacitance of xd.xg0.xc is "9.2", not a capacitance in farads}
 
 cleanupTests

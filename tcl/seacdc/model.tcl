@@ -65,8 +65,7 @@ proc seacdc::model::spice_number {text} {
 # PARAMETERS FROM BLOCK RUNS
 # Capacitances are in pF and levels in V. The converter's times are those of the block
 # run: r3 before PHI1 opens, f7 before AZ opens, r8 before PHI1D opens, f8 before
-# PHI2 rises and r0 before SAMPLE falls. dac_groups holds the unit count of each
-# switched group, LSB first. The autozero charge is taken from VX at r0,
+# PHI2 rises and r0 before SAMPLE falls. The autozero charge is taken from VX at r0,
 # because the difference amplifier's op-amp is still settling from AZ by some mV
 # well into the transfer. The DAC levels are taken 0.9 us into the first and second
 # trial after the sample.
@@ -76,8 +75,14 @@ proc seacdc::model::derive {measured} {
         vcm_r3 vcv_r3 vcv_f7 vx_f7 exc_r8 exc_f8 plate_r8 plate_f8 vcv_r0 vx_r0
         vcmc_first top_first ref_first vcmc_second top_second ref_second
     }
-    if {![dict exists $measured dac_groups]} {
-        error "no dac_groups given"
+    foreach name {dac_array dac_frame dac_reference} {
+        if {![dict exists $measured $name]} {
+            error "no $name given"
+        }
+        if {[catch {dac_weights [dict get $measured $name]} weights]} {
+            error "$name: $weights"
+        }
+        set weights_of($name) $weights
     }
     dict with measured {}
     foreach name {cvc_gain sca_gain} {
@@ -103,35 +108,42 @@ proc seacdc::model::derive {measured} {
                                    - $vx_r0 * ($cb + $sum_total * $sca_inverse) - $held)}]
 
     # DAC
-    # Trials 240 and 242 on the converter's DAC, and 0 and 1 on the one that samples
-    # VREF, with the top plate near VCMC as at a decision. The group weights are the
-    # unit counts of the cell.
-    if {[llength $dac_groups] != 8} {
-        error "[llength $dac_groups] DAC groups given, expected 8 (LSB first)"
-    }
-    foreach count $dac_groups {
-        if {![string is integer -strict $count] || $count < 1} {
-            error "DAC group of \"$count\" units"
-        }
-    }
-    set unit [expr {($top_first - $top_second) / 2.0}]
-    set ref_unit [expr {$ref_first - $ref_second}]
+    # Trials 240 and 242 on the frame run's DAC, and 0 and 1 on the one that samples
+    # VREF, with the top plate near VCMC as at a decision. A trial step is the weight
+    # of group 1 or group 0 of that DAC, so the levels are taken into mean units of
+    # its own array. What its capacitors do not explain (the top switch's charge, the
+    # half unit's middle node, the top plate's parasitic) is kept, and the array's
+    # weights are those of the whole-circuit run, whose draw of mismatch differs.
+    set frame $weights_of(dac_frame)
+    set reference $weights_of(dac_reference)
+    set array $weights_of(dac_array)
+    set unit [expr {($top_first - $top_second) / [dict get $frame w1]}]
+    set ref_unit [expr {($ref_first - $ref_second) / [dict get $reference w0]}]
     if {$unit <= 0 || $ref_unit <= 0} {
         error "a larger trial does not lower the top plate"
-    }
-    set parameters {}
-    set switched 0.0
-    for {set bit 0} {$bit < 8} {incr bit} {
-        set weight [lindex $dac_groups $bit]
-        set switched [expr {$switched + $weight}]
-        dict set parameters dac_w$bit $weight
     }
     if {$vref - $vx_r0 <= 0.05 * $vref} {
         error "sampled VX $vx_r0 V leaves no input against VREF $vref V"
     }
-    set half [expr {($ref_first - $vcmc_first) / $ref_unit}]
-    set level [expr {240 + ($top_first - $vcmc_first) / $unit}]
-    set sampled [expr {($level - $half) * $vref / ($vref - $vx_r0)}]
+    set half_excess [expr {($ref_first - $vcmc_first) / $ref_unit - [dict get $reference half]}]
+    set frame_half [expr {[dict get $frame half] + $half_excess}]
+    set frame_switched 0.0
+    set trial_weight 0.0
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set frame_switched [expr {$frame_switched + [dict get $frame w$bit]}]
+        if {$bit >= 4} {
+            set trial_weight [expr {$trial_weight + [dict get $frame w$bit]}]
+        }
+    }
+    set level [expr {$trial_weight + ($top_first - $vcmc_first) / $unit}]
+    set sampled [expr {($level - $frame_half) * $vref / ($vref - $vx_r0)}]
+    set fixed_excess [expr {$sampled - $frame_switched - [dict get $frame fixed]}]
+    set top_units [expr {$vref / $unit - $sampled - $frame_half}]
+
+    set parameters {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        dict set parameters dac_w$bit [dict get $array w$bit]
+    }
 
     dict set parameters vref_v $vref
     dict set parameters vcm_v $vcm
@@ -150,9 +162,9 @@ proc seacdc::model::derive {measured} {
     dict set parameters sca_opamp_gain $sca_gain
     dict set parameters sca_offset_mv $sca_offset
     dict set parameters az_injection_fc $az_injection
-    dict set parameters dac_fixed_units [expr {$sampled - $switched}]
-    dict set parameters dac_half_units $half
-    dict set parameters dac_top_units [expr {$vref / $unit - $sampled - $half}]
+    dict set parameters dac_fixed_units [expr {[dict get $array fixed] + $fixed_excess}]
+    dict set parameters dac_half_units [expr {[dict get $array half] + $half_excess}]
+    dict set parameters dac_top_units $top_units
     dict set parameters cmp_offset_mv $cmp_trip_mv
     return $parameters
 }
@@ -205,31 +217,144 @@ proc seacdc::model::read_codes {text pressures} {
     return $codes
 }
 
-# DAC GROUPS
-# Unit count of each switched group of the dac cell, LSB first, from its instances
-# XG0 to XG7 of the unit arrays dac_uN.
-proc seacdc::model::dac_groups {path} {
+# DAC PARTS
+# Every MIM device of the dac cell, as a list of part and instance path below the dac
+# instance. The parts follow the cell: g0 to g7 are the switched groups XG0 to XG7,
+# fixed is the fixed half (XF...), and half_top and half_bottom are the two
+# capacitors of the half unit (XH0 and XH1).
+proc seacdc::model::dac_devices {path} {
     if {[catch {open $path r} channel]} {
         error "cannot read netlist: $channel"
     }
     set text [read $channel]
     close $channel
-    set inside 0
+    set cell ""
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
-            set inside [string equal -nocase $name dac]
-        } elseif {$inside && [regexp -nocase {^\s*XG([0-7])\s+\S+\s+\S+\s+dac_u([0-9]+)\s*$} $line -> bit count]} {
-            set groups($bit) [scan $count %d]
+            set cell [string tolower $name]
+            set body($cell) {}
+        } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+            set cell ""
+        } elseif {$cell ne "" && [regexp -nocase {^\s*(X\S+)\s+(.*)$} $line -> name rest]} {
+            set words [regexp -all -inline {\S+} [lindex [split $rest \$] 0]]
+            set model ""
+            foreach word $words {
+                if {[string first = $word] < 0} {
+                    set model [string tolower $word]
+                }
+            }
+            lappend body($cell) [string tolower $name] $model
         }
     }
-    set counts {}
+    if {![info exists body(dac)]} {
+        error "no subcircuit dac in $path"
+    }
+    set devices {}
+    foreach {name model} $body(dac) {
+        set leaves [mim_leaves body $model $name]
+        if {[llength $leaves] == 0} {
+            continue
+        }
+        if {[regexp {^xg([0-7])$} $name -> bit]} {
+            set part g$bit
+        } elseif {[regexp {^xf} $name]} {
+            set part fixed
+        } elseif {$name eq "xh0"} {
+            set part half_top
+        } elseif {$name eq "xh1"} {
+            set part half_bottom
+        } else {
+            error "MIM device [lindex $leaves 0] of the dac cell is in no part"
+        }
+        foreach leaf $leaves {
+            lappend devices $part $leaf
+        }
+    }
+    foreach part [dac_part_names] {
+        if {$part ni [dict keys $devices]} {
+            error "the dac cell of $path has no part $part"
+        }
+    }
+    return $devices
+}
+
+proc seacdc::model::dac_part_names {} {
+    return {g0 g1 g2 g3 g4 g5 g6 g7 fixed half_top half_bottom}
+}
+
+# Paths of the MIM devices below one instance of the given subcircuit.
+proc seacdc::model::mim_leaves {bodyName model path} {
+    upvar 1 $bodyName body
+    if {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
+        return [list $path]
+    }
+    if {![info exists body($model)]} {
+        return {}
+    }
+    set leaves {}
+    foreach {name inner} $body($model) {
+        lappend leaves {*}[mim_leaves body $inner $path.$name]
+    }
+    return $leaves
+}
+
+# ngspice lines that print each device's capacitance after an analysis, for a dac
+# instance at the given path of the deck (xdut.xdac). The kit's MIM subcircuit holds
+# its value in the capacitor c1.
+proc seacdc::model::capacitance_lines {instance devices} {
+    set lines {}
+    foreach {part path} $devices {
+        lappend lines "echo \"capacitance $instance.$path = \$&@c.$instance.$path.c1\[capacitance\]\""
+    }
+    return $lines
+}
+
+# Capacitance of each part in fF, summed from the lines that capacitance_lines
+# printed in a log. Every device must be there exactly once, with a positive value.
+proc seacdc::model::dac_parts {text instance devices} {
+    foreach {line name value} [regexp -all -line -inline {^capacitance (\S+) = (\S+)\s*$} $text] {
+        if {[info exists printed($name)]} {
+            error "capacitance of $name printed twice"
+        }
+        set printed($name) $value
+    }
+    set parts {}
+    foreach part [dac_part_names] {
+        dict set parts $part 0.0
+    }
+    foreach {part path} $devices {
+        set name $instance.$path
+        if {![info exists printed($name)]} {
+            error "no capacitance printed for $name"
+        }
+        set value $printed($name)
+        if {![string is double -strict $value] || !($value > 0 && $value < 1e-9)} {
+            error "capacitance of $name is \"$value\", not a capacitance in farads"
+        }
+        dict set parts $part [expr {[dict get $parts $part] + 1e15 * $value}]
+    }
+    return $parts
+}
+
+# Weights of a DAC in units of its mean array unit, the 512 units of the switched
+# groups and the fixed half. The half unit is its two capacitors in series.
+proc seacdc::model::dac_weights {parts} {
+    foreach part [dac_part_names] {
+        if {![dict exists $parts $part] || ![string is double -strict [dict get $parts $part]]
+                || [dict get $parts $part] <= 0} {
+            error "DAC part $part is missing or not a positive capacitance"
+        }
+    }
+    dict with parts {}
+    set unit [expr {($g0 + $g1 + $g2 + $g3 + $g4 + $g5 + $g6 + $g7 + $fixed) / 512.0}]
+    set weights {}
     for {set bit 0} {$bit < 8} {incr bit} {
-        if {![info exists groups($bit)]} {
-            error "no group XG$bit in the dac cell of $path"
-        }
-        lappend counts $groups($bit)
+        dict set weights w$bit [expr {[set g$bit] / $unit}]
     }
-    return $counts
+    dict set weights fixed [expr {$fixed / $unit}]
+    dict set weights half [expr {$half_top * $half_bottom / ($half_top + $half_bottom) / $unit}]
+    dict set weights unit_ff $unit
+    return $weights
 }
 
 # CAPACITOR COPIES
