@@ -22,7 +22,7 @@ LAYOUT_SOURCES := layout/cvc.tcl layout/place.tcl layout/netlist.tcl cells/cvc.s
 SCREENED := build/layout/cvc_screened.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all views ctrl layout layout-picture convert test tcltest signoff logic flow review-phi1d crossings records plots clean
+.PHONY: all views ctrl layout layout-picture convert test tcltest signoff logic flow review-phi1d review-draw crossings records plots clean
 
 all: views convert
 
@@ -91,6 +91,13 @@ flow:
 review-phi1d:
 	set -o pipefail; tclsh benches/review/phi1d_width.tcl build/review/phi1d_width | tee build/review-phi1d.txt
 
+# The DAC capacitances that the records take, against a deck of the same netlist and
+# seed with no analysis, and a DAC deck with and without the print. Needs make records.
+REVIEW_RUNS := build/records/tt/transfer
+review-draw:
+	set -o pipefail; tclsh benches/review/dac_draw.tcl $(REVIEW_RUNS)/spec/transfer/tt_sample_1 \
+	  $(REVIEW_RUNS)/spice/.spiceinit build/review/dac_draw | tee build/review-draw.txt
+
 # Shortest bench of each block at the crossings of crossings/seacdc.toml, outside CI.
 # Every run goes on after a miss so that the summary is whole, and the target then fails.
 crossings:
@@ -110,31 +117,29 @@ crossings:
 	  exit $$status; \
 	} | tee build/crossings.txt
 
-# Model over every code at one corner. Its parameters come from the block runs that
-# the transfer bench makes at that corner, so the whole bench is run first.
+# Model over every code at one corner, with the nominal DAC array and with the array of
+# each mismatch sample. Its parameters come from the block runs that the transfer bench
+# makes at that corner, so the whole bench is run first, samples included.
 records: views
 	rm -rf build/records/$(CORNER)
 	mkdir -p build/records/$(CORNER)
-	$(SIGNOFF) sim signoff/seacdc.toml transfer --corner $(CORNER) --samples 0 \
+	$(SIGNOFF) sim signoff/seacdc.toml transfer --corner $(CORNER) -j 2 \
 	  --out build/records/$(CORNER)/transfer > build/records/$(CORNER)/transfer.log
-	set -o pipefail; tclsh model/records.tcl \
-	  build/records/$(CORNER)/transfer/spec/transfer/$(CORNER)/model_parameters.txt \
+	set -o pipefail; tclsh model/records.tcl build/records/$(CORNER)/transfer/spec/transfer \
 	  build/records/$(CORNER) | tee build/records/$(CORNER)/records.txt
 
 # Datasheet plots: the transfer at tt on transistors with the model beside it, DNL and INL
-# from the model at tt, the noise estimate's densities at ff (its worst corner), and
-# the drawn converter. Each input comes from a run made here.
+# from the model at tt with each mismatch sample's array, the noise estimate's densities
+# at ff (its worst corner), and the drawn converter. Each input comes from a run made here.
 PLOTS := build/plots
 plots: views
 	@command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed (Debian package gnuplot-nox)"; exit 1; }
 	rm -rf $(PLOTS)
 	mkdir -p $(PLOTS)
-	$(SIGNOFF) sim signoff/seacdc.toml transfer --corner tt --samples 0 --out $(PLOTS)/transfer > $(PLOTS)/transfer.log
+	$(MAKE) records CORNER=tt
 	$(SIGNOFF) sim signoff/seacdc.toml noise --corner ff --samples 0 --out $(PLOTS)/noise > $(PLOTS)/noise.log
-	set -o pipefail; tclsh model/records.tcl $(PLOTS)/transfer/spec/transfer/tt/model_parameters.txt \
-	  $(PLOTS)/records | tee $(PLOTS)/records.txt
-	tclsh doc/plots.tcl transfer $(PLOTS)/transfer/spec/transfer/tt doc/transfer.png
-	tclsh doc/plots.tcl linearity $(PLOTS)/records/codes.txt doc/linearity.png
+	tclsh doc/plots.tcl transfer build/records/tt/transfer/spec/transfer/tt doc/transfer.png
+	tclsh doc/plots.tcl linearity build/records/tt doc/linearity.png
 	tclsh doc/plots.tcl noise $(PLOTS)/noise/spec/noise/ff doc/noise.png
 	$(MAKE) layout-picture
 

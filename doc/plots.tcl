@@ -55,14 +55,14 @@ proc write_file {path text} {
     close $channel
 }
 
-proc gnuplot {png data script} {
+proc gnuplot {png data script {size 640,400}} {
     set base [file rootname $png]
     set scratch [file join $::env(TMPDIR) seacdc-plots-[pid]]
     file mkdir $scratch
     set data_path [file join $scratch [file tail $base].dat]
     set script_path [file join $scratch [file tail $base].gp]
     write_file $data_path $data
-    set header "set terminal pngcairo size 640,400 font 'Sans,10'\nset output '$png'\nset grid\n"
+    set header "set terminal pngcairo size $size font 'Sans,10'\nset output '$png'\nset grid\n"
     write_file $script_path $header[string map [list @DATA@ $data_path] $script]
     if {[catch {exec gnuplot $script_path 2>@1} message]} {
         fail "gnuplot: $message"
@@ -97,21 +97,52 @@ plot '@DATA@' using 1:4 with lines dashtype 2 linecolor 'gray40' title 'ideal, n
 }
 
 # LINEARITY
-proc plot_linearity {path png} {
-    set data ""
-    foreach row [read_rows $path 3] {
-        append data "[join $row { }]\n"
+# DNL and INL of the model over every code, with the nominal array and with the array
+# of each mismatch sample of the transfer bench.
+proc plot_linearity {folder png} {
+    set labels [list nominal]
+    foreach path [lsort -dictionary [glob -nocomplain -directory $folder codes_sample_*.txt]] {
+        lappend labels [string range [file rootname [file tail $path]] 6 end]
     }
-    gnuplot $png $data {
-set xlabel 'code'
-set ylabel 'LSB'
-set key top right
+    foreach label $labels {
+        set rows($label) [read_rows [file join $folder codes_$label.txt] 3]
+        if {[lmap row $rows($label) {lindex $row 0}] ne [lmap row $rows(nominal) {lindex $row 0}]} {
+            fail "codes_$label.txt holds other codes than codes_nominal.txt"
+        }
+    }
+    set data ""
+    for {set index 0} {$index < [llength $rows(nominal)]} {incr index} {
+        set line [lindex $rows(nominal) $index 0]
+        foreach label $labels {
+            lappend line {*}[lrange [lindex $rows($label) $index] 1 2]
+        }
+        append data "$line\n"
+    }
+    set colours {nominal black sample_1 blue sample_2 red sample_3 forest-green}
+    foreach {quantity offset} {dnl 2 inl 3} {
+        set curves {}
+        foreach label $labels {
+            set column [expr {$offset + 2 * [lsearch $labels $label]}]
+            set colour [expr {[dict exists $colours $label] ? [dict get $colours $label] : "gray40"}]
+            set title [string map {_ " "} $label]
+            lappend curves "'@DATA@' using 1:$column with steps linecolor '$colour' title '$title'"
+        }
+        set plot($quantity) "plot [join $curves {, }]"
+    }
+    gnuplot $png $data [string cat {
+set multiplot layout 2,1
+set key top right horizontal
 set xrange [0:255]
-set yrange [-10<*<-0.02 : 0.02<*<10]
-set label 'model, pressure swept in 1 Pa steps (0.0075 LSB)' at graph 0.02, 0.94
-plot '@DATA@' using 1:2 with steps linecolor 'blue' title 'DNL', \
-     '' using 1:3 with lines linewidth 2 linecolor 'red' title 'INL, endpoint line'
-}
+set yrange [-0.1:0.1]
+set ylabel 'DNL (LSB)'
+set label 1 'model, 1 Pa steps (0.0075 LSB), DAC array of each transfer run at tt' at graph 0.02, 0.08
+} $plot(dnl) {
+unset label 1
+set xlabel 'code'
+set ylabel 'INL (LSB), endpoint line'
+} $plot(inl) {
+unset multiplot
+}] 640,560
 }
 
 # NOISE

@@ -88,4 +88,53 @@ test records-3.4 {record without codes fails} -body {
     seacdc::records::read_sweep "harness: 0 codes"
 } -returnCodes error -result {0 codes in the record, at least 2 are needed}
 
+# WEIGHTS AGAINST THE RUN
+# Groups of a 9.25 fF unit with the MSB 0.5% (0.64 unit) high, as the run's printed
+# capacitances would give them, and the plusargs that a model run with them would take.
+# The mean unit is 512.64/512 of 9.25 fF, so the MSB weighs 128.64 (512/512.64) units
+# and the LSB 512/512.64.
+proc run_weights {} {
+    set parts {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        dict set parts g$bit [expr {9.25 * 2 ** $bit * ($bit == 7 ? 1.005 : 1.0)}]
+    }
+    dict set parts fixed [expr {9.25 * 257}]
+    dict set parts half_top 9.25
+    dict set parts half_bottom 12.25
+    seacdc::model::dac_weights $parts
+}
+proc weight_plusargs {weights} {
+    set plusargs {+vref_v=0.9}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend plusargs [format +dac_w%d=%.9g $bit [dict get $weights w$bit]]
+    }
+    return $plusargs
+}
+
+test records-4.1 {weights of the run's capacitances are accepted} {
+    set weights [run_weights]
+    list [format %.5f [dict get $weights w7]] \
+        [expr {[seacdc::records::check_weights [weight_plusargs $weights] $weights] < 1e-8}]
+} {128.47940 1}
+
+test records-4.2 {unit counts where the run had mismatch fail} -body {
+    set plusargs {+vref_v=0.9 +dac_w0=1 +dac_w1=2 +dac_w2=4 +dac_w3=8 +dac_w4=16 +dac_w5=32 +dac_w6=64 +dac_w7=128}
+    seacdc::records::check_weights $plusargs [run_weights]
+} -returnCodes error -match glob -result {dac_w0 is 1 where the run's capacitances give 0.998751*}
+
+test records-4.3 {weights in swapped bit order fail} -body {
+    set weights [run_weights]
+    set swapped [dict replace $weights w6 [dict get $weights w7] w7 [dict get $weights w6]]
+    seacdc::records::check_weights [weight_plusargs $swapped] $weights
+} -returnCodes error -match glob -result {dac_w6 is 128.4794* where the run's capacitances give 63.9*}
+
+test records-4.4 {a weight missing from the plusargs fails} -body {
+    seacdc::records::check_weights [lrange [weight_plusargs [run_weights]] 0 end-1] [run_weights]
+} -returnCodes error -result {0 plusargs dac_w7}
+
+test records-4.5 {a garbled weight fails} -body {
+    set plusargs [lreplace [weight_plusargs [run_weights]] 3 3 +dac_w2=4,0]
+    seacdc::records::check_weights $plusargs [run_weights]
+} -returnCodes error -result {dac_w2 is "4,0", not a number}
+
 cleanupTests

@@ -74,3 +74,28 @@ proc seacdc::records::worst {rows column} {
     }
     return $worst
 }
+
+# WEIGHTS AGAINST THE RUN
+# The switched-group weights dac_w0 to dac_w7 of a model's plusargs against the
+# weights of the capacitances printed in the run that wrote them. Returns the largest
+# relative difference, and fails above the 1e-7 that the nine digits of a plusarg allow.
+proc seacdc::records::check_weights {plusargs weights} {
+    set worst 0.0
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set found [lsearch -all -inline -regexp $plusargs "^\\+dac_w$bit="]
+        if {[llength $found] != 1} {
+            error "[llength $found] plusargs dac_w$bit"
+        }
+        set value [lindex [split [lindex $found 0] =] 1]
+        if {![string is double -strict $value]} {
+            error "dac_w$bit is \"$value\", not a number"
+        }
+        set expected [dict get $weights w$bit]
+        set difference [expr {abs($value - $expected) / $expected}]
+        if {$difference > 1e-7} {
+            error "dac_w$bit is $value where the run's capacitances give $expected"
+        }
+        set worst [expr {max($worst, $difference)}]
+    }
+    return $worst
+}
