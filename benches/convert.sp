@@ -20,7 +20,7 @@ vstepon stepon 0 pwl(0 0 86.5u 0 86.502u {vdd} 150.5u {vdd} 150.502u 0)
 .control
 set num_threads=1
 set xtrtol=7
-save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(exc) v(vref) v(vdd) v(vref_source) i(vsupply) i(vvref) v(xdut.vcm) v(xdut.vcmc)
+save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(exc) v(vref) v(vdd) v(vref_source) i(vsupply) i(vvref) v(xdut.vcm) v(xdut.vcmc) v(xdut.top)
 tran 1u 244u
 rusage time
 let good = 1
@@ -79,6 +79,9 @@ let vcm_uv = abs(vcm1 - vcm2)*1e6
 let vcmc_uv = abs(vcmc1 - vcmc2)*1e6
 let exc_mv = abs(vexc - vrefin)*1e3
 
+* top plate low point, every r0 and r8 after the first
+meas tran topmin min v(xdut.top) from=50u to=244u
+
 if good
   let code_100 = codes[0]
   let code_130 = codes[1]
@@ -102,6 +105,7 @@ if good
   echo "vcm_first_f7_uv = $&vcm_uv"
   echo "vcmc_first_f7_uv = $&vcmc_uv"
   echo "exc_f7_error_mv = $&exc_mv"
+  echo "top_min_v = $&topmin"
 end
 .endc
 .end

@@ -37,11 +37,14 @@ X1 T B dac_u64
 * Three-way bottom-plate switch of one binary group. VX passes through a transmission
 * gate and VREF through a PMOS, both with their n-well on VREF, sized at ss, 0 C, 1.62 V.
 * The trial bit selects VREF or ground while CONV is high.
+* A ground switch driven from VDD empties its plate far faster than the VREF PMOS of the
+* other groups can hold theirs, and the plates that lag pull TOP below VSS. Its gate
+* therefore goes high only to VREF, where it is no faster than the PMOS.
 .subckt dac_switch BOT B VX VREF VXON VXON_B CONV CONV_B VDD VSS wn=0.42 wp=0.42 wg=0.42
 XVN BOT VXON VX VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*wn+0.58} pd={2*wn+0.58} $ NMOS half of the VX gate, width set per group
 XVP BOT VXON_B VX VREF sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*wp+0.58} pd={2*wp+0.58} $ PMOS half, well on VREF, conducts at the top of VX
 XRP BOT RG VREF VREF sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*wp+0.58} pd={2*wp+0.58} $ VREF switch, well on VREF, width set per group
-XGN BOT GG VSS VSS sky130_fd_pr__nfet_01v8 w={wg} l=0.15 as={0.29*wg} ad={0.29*wg} ps={2*wg+0.58} pd={2*wg+0.58} $ ground switch, width set per group
+XGN BOT GG VSS VSS sky130_fd_pr__nfet_01v8 w={wg} l=0.15 as={0.29*wg} ad={0.29*wg} ps={2*wg+0.58} pd={2*wg+0.58} $ ground switch, gate high at VREF, width set per group
 
 * gate logic
 XIBN BB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
@@ -50,8 +53,8 @@ XRN1 RG CONV RN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps
 XRN2 RN BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND pull-down, doubled for the series pair
 XRP1 RG CONV VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND pull-up
 XRP2 RG BB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ NAND pull-up
-XGP1 GP CONV_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR(CONV_B, BB) drives the ground NMOS
-XGP2 GG BB GP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR pull-up, twice the inverter PMOS for the series pair
+XGP1 GP CONV_B VREF VREF sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR(CONV_B, BB) drives the ground NMOS, pull-up and well on VREF
+XGP2 GG BB GP VREF sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ NOR pull-up, twice the inverter PMOS for the series pair
 XGN1 GG CONV_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR pull-down, minimum
 XGN2 GG BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR pull-down, minimum
 
@@ -94,10 +97,11 @@ XTS TOP TOPON VCMC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps
 
 * BOTTOM SWITCHES
 * Widths follow the weight so every group settles with about the same time constant,
-* under 10 ns at ss into its own capacitance.
-XS7 BOT7 B7 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=2 wp=8 wg=2
-XS6 BOT6 B6 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=1 wp=4 wg=1
-XS5 BOT5 B5 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=0.5 wp=2 wg=0.5
+* under 10 ns at ss into its own capacitance. The ground NMOS is an eighth of the VREF
+* PMOS, which matches their on-resistance at ss, 0 C, down to the minimum width.
+XS7 BOT7 B7 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=2 wp=8 wg=1
+XS6 BOT6 B6 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=1 wp=4 wg=0.5
+XS5 BOT5 B5 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=0.5 wp=2 wg=0.42
 XS4 BOT4 B4 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=0.42 wp=1 wg=0.42
 XS3 BOT3 B3 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=0.42 wp=0.5 wg=0.42
 XS2 BOT2 B2 VX VREF VXON VXON_B CONV CONV_B VDD VSS dac_switch wn=0.42 wp=0.42 wg=0.42
