@@ -1,5 +1,5 @@
 * UNIT ARRAYS
-* A unit is a 2 x 2 um MIM capacitor (8 fF), the smallest the kit's generator draws.
+* A unit is a 2 x 2 um MIM capacitor (9.2 fF on the device model), the smallest the kit's generator draws.
 * Each level repeats the one below, so every unit stays its own instance.
 .subckt dac_u1 T B
 XC T B sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit
@@ -86,7 +86,7 @@ XFD TOP BOTF dac_u1
 * sampling so that it starts every frame without stored charge.
 XH0 TOP MID dac_u1
 XH1 MID BOTH sky130_fd_pr__cap_mim_m3_1 w=2 l=2.7 $ a unit plus the middle node's 3 fF, so the pair weighs half a unit
-XMR MID VXON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum size, sees only 8 fF
+XMR MID VXON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum size, sees only 9 fF
 XHN BOTH CONV_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ sees only the half unit
 XHP BOTH CONV_B VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ sees only the half unit
 
