@@ -95,6 +95,24 @@ The model takes its parameters from two short block runs that the transfer bench
 
 With these the model meets row model at every corner: model_diff_lsb is 0 at tt and ss and 1 at ff (`signoff sim signoff/seacdc.toml transfer --corner C --samples 0` on the merged model branch, extracted converter).
 
+### DAC top plate below VSS
+At ss and 0 C the DAC's top plate fell to -0.47 V at r0 and r1 and to -0.36 V at r8 (convert and dac benches, schematic DAC), where the top switch's drain junction conducts into the substrate. Each group's ground NMOS had its gate at VDD, about 0.84 kohm um at ss and 0 C against 47 kohm um for the VREF PMOS that holds the other groups (Vsg 0.9 V). When a group was grounded, the held plates followed TOP down until the junction clamped it. At r8 B7 also rises on the edge where SAMPLE rises, so the MSB was grounded for about a nanosecond before the conversion phase ended.
+
+The NOR that drives each ground NMOS now takes its pull-up, and the pull-up's well, from VREF, so the gate rises only to 0.9 V (6.2 kohm um at ss and 0 C), and each ground switch is an eighth of its group's VREF PMOS, down to the minimum width. The logic's timing is unchanged. Row top_min (bench dac, every corner at 0 and 85 C) holds TOP at or above -0.1 V, and TOP now falls no lower than the charge sets it, about +0.027 V at the MSB trial for 100 kPa.
+
+Two traps of ngspice were met in the new dac bench. In a control section `let top = 0.7*supply` overwrote the node vector that `v(top)` reads, and gave an offset of 908 mV, so level vectors are named apart from every node (`high_level`). `tran` takes its step as the default maximum step, so the bench at 5 ns took 23 s against 5.7 s at 50 ns, with the same figures to 1e-4.
+
+### Comparator kickback on the real VCMC
+With the comparator driven from the DAC on the bias cell's VCMC (about 28 kohm and 10 pF), each decision kicks VCMC by about 4 mV, ten times the quarter-code overdrive of 0.43 mV that row comparator_resolve applies. The decisions are still right, and the resolve time rose from about 1.05 us on the stand-ins to 1.73 us at ss and 0 C (comparator bench, schematic). The bench's `.noise` figure was dropped, because the DAC-driven top plate has no DC operating point at the trip. The comparator's noise term in the noise estimate is computed in benches/noise.tcl as before.
+
+### Start-up branch figure from a failed measure
+The first start-up branch check took XMS3's current with a sentinel of -1 when the measure failed, and still printed a figure of about 4e7 %. A failed measure now prints an error and no figure, so the row fails as missing.
+
+### Record with unit counts for the DAC
+The model's every-code record took the DAC's unit counts as its weights, so its DNL read 0.007 LSB, the sweep step, whatever the mismatch sample. The weights now come from the capacitances that each whole-circuit run prints after its analysis, and model/records.tcl fails when a model's weights differ from them by more than 1e-7. A second deck draws the same array only when it has the same netlist, the same seed and ngspice's compatibility mode (signoff's `.spiceinit`, `ngbehavior=hsa`): without that file the same deck drew 9.26622 fF where the run had 9.26642 fF. benches/review/dac_draw.tcl (`make review-draw`) reruns one sample's netlist and seed with the print alone and finds all 514 values equal.
+
+The models that signoff simulates (the kit's combined models) give MIM mismatch as 0.47%/sqrt(um2) (`sw_mm_cmim`), not the 2.8% of the library that signoff does not load, so a DAC unit varies by about 0.22% and the MSB step by about 0.035 LSB (1 sigma). Over 200 units of 2 x 2 um at seeds 1 and 2 the spread measured 0.20 to 0.23%.
+
 ### Tool traps in the flow bench
 - In OpenROAD 26Q2, `sta::max_fanout_violation_count` crashes with signal 11 when no limit report has run in the session. benches/flow.tcl runs `report_check_types -max_slew -max_capacitance -max_fanout -violators` first.
 - When detailed routing is clean, 5_route_drc.rpt is empty, so an empty file cannot tell a clean route from a missing one. The bench counts the DRC markers stored in 6_final.odb and fails when the marker list is absent.
