@@ -70,12 +70,6 @@ set pair_units {
 }
 set y [place::matched_rows $opamp sky130_fd_pr__pfet_01v8 XM1 XM2 8 $pair_units {DABBAABBAD DBAABBAABD} XA_TAIL $y]
 
-# AUTOZERO SWITCH
-# Its own row beside the input pair, with short tracks to the SUM and VX spines
-lassign [netlist::size $sca XAZ] width length
-set cell [place::mos sky130_fd_pr__nfet_01v8 $width $length]
-set y [place::row $cell VSS {{AZ_T SUM VX}} 0 $y]
-
 # OUTPUT STAGE
 set y [place::fingered_row $opamp sky130_fd_pr__nfet_01v8 XM6 VSS {XA_D2 VSS AOUT} $y]
 set y [place::fingered_row $opamp sky130_fd_pr__pfet_01v8 XM7 VDD {IB VDD AOUT} $y]
@@ -98,10 +92,20 @@ lassign [netlist::size $opamp XRZ] width length
 set cell [place::resistor $width $length]
 set y [place::row $cell VSS {{XA_Z XA_D2}} 0 $y]
 
+# AUTOZERO SWITCH
+# Last row, at its right end beside the spines. Drawn at the left, its SUM and VX
+# tracks ran side by side across every row and coupled 7 fF, an uncharged capacitor
+# across Cb that moved the code at 100 kPa from 15 to 16.
+lassign [netlist::size $sca XAZ] width length
+set cell [place::mos sky130_fd_pr__nfet_01v8 $width $length]
+lassign [place::shape $cell bbox] x1 y1 x2 y2
+set y [place::row $cell VSS {{AZ_T SUM VX}} [expr {$place::right - ($x2 - $x1) - 3.0}] $y]
+
 # SPINES
 # SUM is the last spine, next to the capacitors, so that no other net's track passes
 # under it. Each crossing coupled a logic net to SUM and added to the autozero
-# injection.
+# injection. VSS runs beside it as a shield, because XA_Z there, which follows VX,
+# coupled 7 fF to SUM along the spines.
 set ports {VCV VX AOUT VCM VREF AZ IB VDD VSS}
 set inner {}
 foreach net {
@@ -111,7 +115,8 @@ foreach net {
     lappend inner $net $net
 }
 set order [lsearch -all -inline -not -exact [concat $ports [dict keys $inner]] SUM]
-lappend order SUM
+set order [lsearch -all -inline -not -exact $order VSS]
+lappend order VSS SUM
 set spine_right [place::spines $order]
 
 # CAPACITORS
