@@ -17,36 +17,38 @@ The sensor and a 10.58 pF MIM reference take antiphase reference steps into one 
 
 ## Results
 
-The full datasheet, with the result at each corner, the model's parameters, the plots and the planted faults, is doc/datasheet.md. The figures below are its summary, from `signoff run signoff/seacdc.toml`, the run that CI makes, whose table is left in build/signoff/seacdc/spec/table.md. In every bench that holds the converter (cvc, with its op-amp, switches and capacitors) it is simulated from its extracted layout. Every other analog block is simulated from its schematic, and in the whole-circuit benches the control logic runs as its synthesised gate netlist in Icarus inside ngspice, with kit cells on transistors at every signal that crosses into or out of it. signoff labels these rows "on the schematic" because not every block is drawn.
+The full datasheet, with the result at each corner, the model's parameters, the plots and the planted faults, is doc/datasheet.md. The figures below are its summary, from `signoff run signoff/seacdc.toml`, the run that CI makes, whose table is left in build/signoff/seacdc/spec/table.md. In every bench that holds them, the converter (cvc, with its op-amp, switches and capacitors) is simulated from its screened extraction and the difference amplifier (sca) from signoff's extraction of its layout. Every other analog block is simulated from its schematic, and in the whole-circuit benches the control logic runs as its synthesised gate netlist in Icarus inside ngspice, with kit cells on transistors at every signal that crosses into or out of it. signoff labels these rows "on the schematic" because not every block is drawn.
 
 | Specification row | Limit | Result | Corners | Bench |
 |---|---|---|---|---|
 | Codes at 100 and 130 kPa, typical | within 4 LSB of 15 and 241 | 15 and 241 | tt | convert |
 | Codes at 100 and 130 kPa, every process corner | within 4 LSB | 15 and 241 at each | tt, ss, ff | convert |
-| Transfer INL, 11 pressures | at most 1 LSB | 0.8 LSB at tt, 0.6 at ss and ff | tt, ss, ff | transfer |
+| Transfer INL, 11 pressures | at most 1 LSB | 0.6 LSB at tt and ff, 0.8 at ss | tt, ss, ff | transfer |
 | Transfer, smallest code step | at least 1 | 22 | tt, ss, ff | transfer |
-| Transfer INL with mismatch, three samples | at most 1 LSB | 0.5 LSB in each | tt | transfer |
-| Input-referred noise, estimate from .noise and sampled kT/C, extracted converter | at most 1.5 fF | 0.77 fF | worst of six, ff | noise |
+| Transfer INL with mismatch, three samples | at most 1 LSB | at most 0.6 LSB | tt | transfer |
+| Input-referred noise, estimate from .noise and sampled kT/C, drawn blocks extracted | at most 1.5 fF | 0.76 fF | worst of six, ff | noise |
 | Offset, code at 100 kPa against 15.1 | at most 2 LSB | 0.1 LSB | tt, ss, ff | convert |
-| Converter output at the end of transfer, 130 kPa, extracted converter | within 0.9 mV | 0.14 mV | ss and ss_rc, 0 and 85 C | settling |
-| Phase margin, converter op-amp | at least 55 deg | 72.7 deg | worst of six, ss_low_rc | pm_cvc |
-| Phase margin, difference-amplifier op-amp | at least 55 deg | 87.9 deg | worst of six, ss_low_rc | pm_sca |
+| Converter output at the end of transfer, 130 kPa, drawn blocks extracted | within 0.9 mV | 0.10 mV | ss and ss_rc, 0 and 85 C | settling |
+| Phase margin, converter op-amp | at least 55 deg | 71.5 deg | worst of six, ff_rc | pm_cvc |
+| Phase margin, difference-amplifier op-amp | at least 55 deg | 86.1 deg | worst of six, ss_low_rc | pm_sca |
 | Bias start-up after a 10 us ramp | within 20 us | 9.03 us | worst of six, ss_low_rc | startup |
-| Power at 1.8 V and 27 C, converting | at most 450 uW | 218.3 uW on transistors, 218.7 uW with the logic | tt | convert, flow |
-| Real-number model against the transistors, 11 pressures | within 1 LSB | 0 at tt and ss, 1 at ff | tt, ss, ff | transfer |
+| Power at 1.8 V and 27 C, converting | at most 450 uW | 218.5 uW on transistors, 219.0 uW with the logic | tt | convert, flow |
+| Real-number model against the transistors, 11 pressures | within 1 LSB | 0 at tt, 1 at ss and ff | tt, ss, ff | transfer |
 | Logic bench around the model, RTL and gates | no failure | 0 failures | | logic |
 | Reset test in Icarus | no unknown output | 0 | | logic |
 | Logic through the OpenROAD flow, slow and fast Liberty, 5% derate | no negative slack, no violation | setup 997.07 ns, hold 0.285 ns, 0 violations | | flow |
-| Noise, stretch | at most 0.8 fF | 0.77 fF | ff | noise |
-| INL, stretch | at most 0.5 LSB | 0.8 LSB at tt, not met | tt, ss, ff | transfer |
+| Noise, stretch | at most 0.8 fF | 0.76 fF | ff | noise |
+| INL, stretch | at most 0.5 LSB | 0.6 LSB at tt, not met | tt, ss, ff | transfer |
 
-The power figure of the convert bench covers the analog blocks and the kit cells at the logic's boundary. The logic's own 0.45 uW comes from the flow's power report (OpenSTA at tt_025C_1v80 and 250 kHz, routed parasitics, default activity) and is added in the second figure. The offset with mismatch (reported, five samples) is at most 1.9 LSB.
+The power figure of the convert bench covers the analog blocks and the kit cells at the logic's boundary. The logic's own 0.45 uW comes from the flow's power report (OpenSTA at tt_025C_1v80 and 250 kHz, routed parasitics, default activity) and is added in the second figure. The offset with mismatch (reported, five samples) is at most 0.9 LSB.
 
-The drawn converter has a configuration of its own, signoff/cvc.toml, which `signoff run` passes: no DRC error in the kit's KLayout deck or in Magic's full rules, LVS matched (106 devices), and row cvc_settling met on the extraction at tt, ss and ff, 0 and 85 C (at most 0.056 mV). The layout is 310.5 x 265.5 um and is drawn by layout/cvc.tcl from the kit's Magic device generators; doc/cvc_layout.png shows it.
+The drawn blocks have configurations of their own, which `signoff run` passes. signoff/cvc.toml finds no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match for the converter, and meets row cvc_settling on its extraction at tt, ss, ff and ss_rc, 0 and 85 C (at most 0.116 mV). signoff/sca.toml does the same for the difference amplifier and meets row sca_pm at every corner of the file (at least 88.8 deg). layout/cvc.tcl and layout/sca.tcl draw them from the kit's Magic device generators, and doc/cvc_layout.png and doc/sca_layout.png show them.
+
+The converter signs off on an extraction of its own, because its Cf and Cref meet the sensor as absolute values. The kit's Magic technology file orders the MIM top plate after every metal in its extraction plane order, so the metal4 over each unit couples straight through to the metal3 bottom plate and adds about 0.083 fF for each um2 of MIM that silicon does not hold. The layout target therefore also writes build/layout/cvc_screened.spice, extracted with a copy of that file in which the top plate lies between metal3 and metal4, and the converter's [[cell]] names it with signoff's `extracted` key. On the converter the wiring is 3238.4 fF in signoff's extraction and 1952.6 fF screened, SENSE to VCV 110.57 and 35.99 fF, SENSE to the Cref plate 557.82 and 133.26 fF, and Z to AOUT 668.15 and 43.44 fF. Cf and Cref are sized on the device model plus the screened wiring, 1871.5 and 10580.1 fF (rows cvc_cf and cvc_cref). The difference amplifier's capacitors work as a ratio of equal units, so it signs off on signoff's own extraction, whose excess lands on every unit alike (gain 0.50009 on both extractions) and reads its Cc 4.4% high. doc/datasheet.md gives both extractions of both blocks.
 
 The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), and ss_rc and ff_rc, which add resistor and MIM spread to ss and ff. The project adds ss_low_rc, slow devices with low resistors and MIM, a crossing of the specification's ranges. With MIM spread the untrimmed span moves, from 74.6 to 123.2 kPa for code zero and from 104.6 to 161.6 kPa for full scale (bench span, reported only).
 
-Project rows keep cases of the design review: the comparator's resolution and offset, VCM and VCMC at the first frame after start-up, the DAC's half unit (0.488 to 0.509 code), SENSE above VSS at the excitation edges (at least 0.118 V) and settling at 103 kPa with low MIM (0.019 mV). Five planted faults are caught: DAC bits B4 and B3 exchanged and Cb of the difference amplifier at 3.6 pF (function_tt), the PHI2 switches cut in the layout script (settling), PHI1D falling before AZ (logic_bench) and a crossed input-pair finger (LVS of signoff/cvc.toml). Every binding row is met, and signoff/pending lists nothing of the specification.
+Project rows keep cases of the design review: the comparator's resolution and offset, VCM and VCMC at the first frame after start-up, the start-up branch off once started (at most 0.00012% of the core current), the DAC's half unit (0.488 to 0.509 code), the DAC top plate above -0.1 V (at least 0.027 V), SENSE above VSS at the excitation edges (at least 0.117 V), settling at 103 kPa with low MIM (0.024 mV), and Cf and Cref as drawn. Six planted faults are caught: DAC bits B4 and B3 exchanged and Cb of the difference amplifier at 3.6 pF with its layout rebuilt (function_tt), the PHI2 switches cut in the converter's netlist and layout script (settling), PHI1D falling before AZ (logic_bench), the bias's start-up device left on (startup_branch) and a crossed input-pair finger (LVS of signoff/cvc.toml). Every binding row is met, and signoff/pending lists nothing of the specification.
 
 ## Ports
 
@@ -83,10 +85,10 @@ While RST_N is low, PHI1, PHI1D, AZ and SAMPLE are high, PHI2 is low, CODE is ze
 
 | Block | File | Contents |
 |---|---|---|
-| bias | cells/bias.spice | beta multiplier on res_high_po with start-up, one 5 uA sink per client, VCM (200 pF) and VCMC (10 pF) dividers with reset-time copies |
+| bias | cells/bias.spice | beta multiplier on res_high_po with start-up, one 5 uA sink per client, VCM (201 pF) and VCMC (10 pF) dividers with reset-time copies, decoupled by 28.8 um MIM units |
 | opamp | cells/opamp.spice | PMOS-input two-stage Miller op-amp, 15 pF Cc with a res_high_po nulling resistor |
 | cvc | cells/cvc.spice, layout/cvc.tcl | charge amplifier, Cf 1.87 pF, Cref 10.58 pF, minimum-size reset switch, excitation switches and their drivers; drawn in Magic |
-| sca | cells/sca.spice | difference amplifier, Ca 2 pF and Cb 4 pF, autozero switch and the plate switch sequence |
+| sca | cells/sca.spice, layout/sca.tcl | difference amplifier, Ca 2 pF and Cb 4 pF, autozero switch and the plate switch sequence; drawn in Magic |
 | dac | cells/dac.spice | 512 units of 2 x 2 um MIM and the half unit, one three-way bottom switch a group, top switch to VCMC |
 | comparator | cells/comparator.spice | open-loop, two gain stages and an inverter |
 | ctrl | rtl/ctrl.sv | frame counter, phases, SAR, CODE and DONE, synthesised onto sky130_fd_sc_hd by syn/synth.tcl; the whole-circuit benches run it through benches/ctrl_cosim.sp, and flow/ takes it through the OpenROAD flow |
@@ -96,7 +98,7 @@ While RST_N is low, PHI1, PHI1D, AZ and SAMPLE are high, PHI2 is low, CODE is ze
 ## Use
 
 ```
-make          # synthesises ctrl, compiles it for the benches, draws the converter and converts the bench sensor at typical
+make          # synthesises ctrl, compiles it for the benches, draws the converter and the difference amplifier and converts the bench sensor at typical
 make test     # build, tcltest cases, then signoff run on each configuration in signoff/
 ```
 
@@ -106,13 +108,14 @@ make test     # build, tcltest cases, then signoff run on each configuration in 
 |---|---|
 | logic | the logic bench and reset test (bench logic) |
 | flow | ctrl through the OpenROAD flow (bench flow) |
-| records | the model over every code of 98 to 132 kPa at CORNER, with DNL and INL, in build/records |
+| records | the model over every code of 98 to 132 kPa at CORNER, with the nominal DAC and each mismatch sample's array, with DNL and INL, in build/records |
 | plots | the datasheet's plots in doc/, from runs made by the target |
 | review-phi1d | the PHI1D switch-width case of the design review |
+| review-draw | the DAC capacitances of mismatch sample 1 against a deck of the same netlist and seed (after records) |
 | crossings | the shortest bench of each block at the crossings of the specification's ranges |
-| layout-picture | doc/cvc_layout.png |
+| layout-picture | doc/cvc_layout.png and doc/sca_layout.png |
 
-The build needs Yosys with read_slang, Icarus Verilog, ngspice with XSPICE and its Icarus bridge (d_cosim, ivlng), Magic, Tcl 8.6 with tcltest, and the SKY130 PDK under $PDK_ROOT. The flow bench needs OpenROAD-flow-scripts in $FLOW_HOME with its sky130hd platform. The layout picture needs Python with the klayout module ($PYTHON_EXE), and the plots gnuplot (Debian's gnuplot-nox, which .ci/run installs). Sign-off needs `signoff`, the project's sign-off command, which also runs KLayout and Netgen for the drawn converter. It runs every bench at its corners and holds each figure to the specification's limits in signoff/seacdc.limits.toml and signoff/cvc.limits.toml. Only its last line `SIGNOFF PASS` is signed off. Rows still open are listed in signoff/pending, which CI prints.
+The build needs Yosys with read_slang, Icarus Verilog, ngspice with XSPICE and its Icarus bridge (d_cosim, ivlng), Magic, Tcl 8.6 with tcltest, and the SKY130 PDK under $PDK_ROOT. The flow bench needs OpenROAD-flow-scripts in $FLOW_HOME with its sky130hd platform. The layout picture needs Python with the klayout module ($PYTHON_EXE), and the plots gnuplot (Debian's gnuplot-nox, which .ci/run installs). Sign-off needs `signoff`, the project's sign-off command, which also runs KLayout and Netgen for the drawn blocks. It runs every bench at its corners and holds each figure to the specification's limits in signoff/seacdc.limits.toml, signoff/cvc.limits.toml and signoff/sca.limits.toml. Only its last line `SIGNOFF PASS` is signed off. Rows still open are listed in signoff/pending, which CI prints.
 
 The design follows the readout of "Low-Power Interface Chip for Capacitive Sensor Systems" (a bachelor's thesis in Thai, King Mongkut's Institute of Technology Ladkrabang, 2016), sections 2.2, 3.1 and 3.2: a charge-amplifier C-V converter with non-overlapping clocks, a switched-capacitor difference amplifier and an 8-bit capacitor SAR ADC.
 

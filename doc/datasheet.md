@@ -21,11 +21,11 @@ Full scale is 1.87 pF (98 to 132 kPa), so one LSB is 7.3 fF and 100 to 130 kPa g
 
 | Block | Source | Contents |
 |---|---|---|
-| bias | cells/bias.spice | beta multiplier on res_high_po with start-up, one 5 uA sink per client, VCM (200 pF) and VCMC (10 pF) dividers |
+| bias | cells/bias.spice | beta multiplier on res_high_po with start-up, one 5 uA sink per client, VCM (201 pF) and VCMC (10 pF) dividers decoupled by 28.8 um MIM units |
 | opamp | cells/opamp.spice | PMOS-input two-stage Miller op-amp, 15 pF Cc with a res_high_po nulling resistor |
 | cvc | cells/cvc.spice, layout/cvc.tcl | charge amplifier, Cf 1.87 pF, Cref 10.58 pF, reset and excitation switches with their drivers, drawn in Magic |
-| sca | cells/sca.spice | difference amplifier, Ca 2 pF and Cb 4 pF, autozero switch and plate switches |
-| dac | cells/dac.spice | 512 units of 2 x 2 um MIM and a half unit, one three-way bottom switch per group, top switch to VCMC |
+| sca | cells/sca.spice, layout/sca.tcl | difference amplifier, Ca 2 pF and Cb 4 pF, autozero switch and plate switches, drawn in Magic |
+| dac | cells/dac.spice | 512 units of 2 x 2 um MIM and a half unit, one three-way bottom switch per group with its ground switch driven to VREF, top switch to VCMC |
 | comparator | cells/comparator.spice | open loop, two gain stages and an inverter |
 | ctrl | rtl/ctrl.sv | frame counter, phases, SAR, CODE and DONE |
 | seacdc | cells/seacdc.spice | top level |
@@ -78,103 +78,147 @@ While RST_N is low, PHI1, PHI1D, AZ and SAMPLE are high, PHI2 is low, CODE is ze
 
 ## Performance
 
-Every figure below is from one run of `signoff run signoff/seacdc.toml` on the merge of the model, logic and flow work (2026-12-23, 8 CPUs), the command that CI runs, unless the row names another run. The tables it left are build/signoff/seacdc/spec/table.md and values.csv. The clean-clone run of .ci/run on commit 6f0a8d3 gave the same value for every row. The Source column says what each figure was simulated on:
-- extracted: the converter (cvc, with its op-amp, switches and capacitors) simulated from its extracted layout, every other analog block from its schematic. In the whole-circuit rows the logic runs as its synthesised gate netlist in Icarus inside ngspice, with kit cells on transistors at every signal that crosses its boundary.
+Every figure below is from the clean-clone run of .ci/run on commit 8d9205b (2026-12-23, 8 CPUs), whose `signoff run signoff/seacdc.toml` is the command that CI runs, unless the row names another run. The tables it left are build/signoff/seacdc/spec/table.md and values.csv. The Source column says what each figure was simulated on:
+- extracted: the converter (cvc, with its op-amp, switches and capacitors) simulated from its screened extraction and the difference amplifier (sca, with its op-amp) from signoff's extraction, every other analog block from its schematic. In the whole-circuit rows the logic runs as its synthesised gate netlist in Icarus inside ngspice, with kit cells on transistors at every signal that crosses its boundary.
 - schematic: the blocks of the bench simulated from their schematics only.
 - model: the real-number model, with parameters from block runs at the same corner.
 - RTL and gates, flow: the logic in Icarus, or the routed logic timed by OpenSTA.
 
-signoff labels every analog row "on the schematic" because not every block is drawn.
+The converter signs off on an extraction of its own (see Drawn converter), because its Cf and Cref meet the sensor as absolute values. signoff labels every analog row "on the schematic" because not every block is drawn.
 
 | Row | Limit | tt | ss | ff | Other corners | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | Code error at 100 and 130 kPa, typical (function_tt) | at most 4 LSB | 0 | | | | extracted | convert |
 | Code error at 100 and 130 kPa, every process corner (function) | at most 4 LSB | 0 | 0 | 0 | | extracted | convert |
-| Transfer INL, 11 pressures, endpoint line (transfer_inl) | at most 1 LSB | 0.8 | 0.6 | 0.6 | | extracted | transfer |
+| Transfer INL, 11 pressures, endpoint line (transfer_inl) | at most 1 LSB | 0.6 | 0.8 | 0.6 | | extracted | transfer |
 | Transfer, smallest code step (transfer_monotonic) | at least 1 LSB | 22 | 22 | 22 | | extracted | transfer |
-| Transfer INL with mismatch, three samples (transfer_mismatch) | at most 1 LSB | 0.5, 0.5, 0.5 | | | | extracted | transfer |
-| Input-referred noise, estimate from .noise and sampled kT/C (noise) | at most 1.5 fF | 0.720 | 0.700 | 0.769 | ss_rc 0.758, ff_rc 0.717, ss_low_rc 0.647 | extracted | noise |
+| Transfer INL with mismatch, three samples (transfer_mismatch) | at most 1 LSB | 0.5, 0.5, 0.6 | | | | extracted | transfer |
+| Input-referred noise, estimate from .noise and sampled kT/C (noise) | at most 1.5 fF | 0.710 | 0.688 | 0.759 | ss_rc 0.748, ff_rc 0.705, ss_low_rc 0.634 | extracted | noise |
 | Offset, code at 100 kPa against 15.1 (offset) | at most 2 LSB | 0.1 | 0.1 | 0.1 | | extracted | convert |
-| Converter output at the end of transfer, 130 kPa (settling) | at most 0.9 mV | | 0.044 (0 C), 0.004 (85 C) | | ss_rc 0.008 (0 C), 0.142 (85 C) | extracted | settling |
-| Phase margin, converter op-amp, both loops (pm_cvc) | at least 55 deg | 75.2 | 74.4 | 76.4 | ss_rc 76.2, ff_rc 72.7, ss_low_rc 72.7 | extracted | pm_cvc |
-| Phase margin, difference-amplifier op-amp, both loops (pm_sca) | at least 55 deg | 92.6 | 90.3 | 94.0 | ss_rc 92.2, ff_rc 91.2, ss_low_rc 87.9 | extracted | pm_sca |
+| Converter output at the end of transfer, 130 kPa (settling) | at most 0.9 mV | | 0.045 (0 C), 0.002 (85 C) | | ss_rc 0.034 (0 C), 0.104 (85 C) | extracted | settling |
+| Phase margin, converter op-amp, both loops (pm_cvc) | at least 55 deg | 74.4 | 73.7 | 75.5 | ss_rc 75.6, ff_rc 71.5, ss_low_rc 71.9 | extracted | pm_cvc |
+| Phase margin, difference-amplifier op-amp, both loops (pm_sca) | at least 55 deg | 91.0 | 88.8 | 92.4 | ss_rc 90.8, ff_rc 89.4, ss_low_rc 86.1 | extracted | pm_sca |
 | Bias start-up after a 10 us supply ramp (startup) | at most 20 us | 8.90 | 8.95 | 8.76 | ss_rc 8.89, ff_rc 8.80, ss_low_rc 9.03 | schematic | startup |
-| Power from VDD and VREF, converting (power) | at most 450 uW | 218.3 | | | | extracted | convert |
-| Model against the transistors, 11-point transfer (model) | at most 1 LSB | 0 | 0 | 1 | | model and extracted | transfer |
+| Power from VDD and VREF, converting (power) | at most 450 uW | 218.5 | | | | extracted | convert |
+| Model against the transistors, 11-point transfer (model) | at most 1 LSB | 0 | 1 | 1 | | model and extracted | transfer |
 | Logic bench, failed checks (logic_bench) | 0 | 0 | | | | RTL and gates | logic |
 | Reset test, unknown outputs (logic_reset) | 0 | 0 | | | | RTL and gates | logic |
 | Setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | 997.07 | | | | flow | flow |
 | Hold slack, slow and fast Liberty, 5% derate (flow_hold) | at least 0 ns | 0.285 | | | | flow | flow |
 | Routing, DRC, antenna, slew, capacitance and fanout violations (flow_routing) | 0 | 0 | | | | flow | flow |
-| Noise, stretch (noise_stretch) | at most 0.8 fF | 0.720 | 0.700 | 0.769 | ss_rc 0.758, ff_rc 0.717, ss_low_rc 0.647 | extracted | noise |
-| INL, stretch (inl_stretch) | at most 0.5 LSB | 0.8, not met | 0.6, not met | 0.6, not met | | extracted | transfer |
-| Offset with mismatch, five samples, reported (offset_mismatch) | at most 2 LSB | 0.9, 0.9, 1.9, 1.1, 0.1 | | | | extracted | convert |
-| Pressure of code zero before trim, reported (span_zero) | none | 98.0 kPa | | | ss_rc 123.1, ff_rc 74.6 | extracted | span |
-| Pressure of full scale before trim, reported (span_full) | none | 132.0 kPa | | | ss_rc 161.6, ff_rc 104.6 | extracted | span |
+| Noise, stretch (noise_stretch) | at most 0.8 fF | 0.710 | 0.688 | 0.759 | ss_rc 0.748, ff_rc 0.705, ss_low_rc 0.634 | extracted | noise |
+| INL, stretch (inl_stretch) | at most 0.5 LSB | 0.6, not met | 0.8, not met | 0.6, not met | | extracted | transfer |
+| Offset with mismatch, five samples, reported (offset_mismatch) | at most 2 LSB | 0.9, 0.9, 0.1, 0.9, 0.1 | | | | extracted | convert |
+| Pressure of code zero before trim, reported (span_zero) | none | 98.0 kPa | | | ss_rc 124.1, ff_rc 73.7 | extracted | span |
+| Pressure of full scale before trim, reported (span_full) | none | 132.0 kPa | | | ss_rc 162.7, ff_rc 103.5 | extracted | span |
 
 The logic and flow rows have no process corner. They are listed under tt because signoff files a corner-free command there. The kit has no library at 1.62 V or 1.98 V, so the flow's slow corner is the ss_100C_1v60 Liberty (lower supply and hotter than ss) and its fast corner ff_n40C_1v95 (colder than ff, at 30 mV less supply).
 
-The power figure covers the analog blocks and the kit cells at the logic's boundary. The flow's power report adds 0.45 uW for the logic itself (OpenSTA at tt_025C_1v80 and 250 kHz, with the routed parasitics and its default activity of 0.1 toggles a cycle on every input), so the IP draws 218.7 uW at typical.
+The power figure covers the analog blocks and the kit cells at the logic's boundary. The flow's power report adds 0.45 uW for the logic itself (OpenSTA at tt_025C_1v80 and 250 kHz, with the routed parasitics and its default activity of 0.1 toggles a cycle on every input), so the IP draws 219.0 uW at typical.
 
 The rows of the design review kept as project rows, and the drawn converter's own configuration:
 
 | Row | Limit | Result | Corners | Source | Bench |
 |---|---|---|---|---|---|
-| Comparator resolves 0.25 code after a 0.2 V residue of the other sign (comparator_resolve) | at most 3 us | 1.05 us | ss, 0 and 85 C | schematic | comparator |
-| Comparator systematic offset (comparator_offset) | at most 0.88 mV | 0.021 mV | tt, ss, ff | schematic | comparator |
-| VCM at the first f7 after start-up (startup_vcm) | within 60 uV | 24.5 uV | every corner, worst ss_rc | schematic | startup |
+| Comparator, biased by the bias cell and driven by the DAC on its VCMC, resolves 0.25 code after a 0.2 V residue of the other sign (comparator_resolve) | at most 3 us | 1.73 us | ss, 0 and 85 C | schematic | comparator |
+| Comparator systematic offset, read with the DAC on the bias cell's VCMC (comparator_offset) | at most 0.88 mV | 0.0089 mV | tt, ss, ff | schematic | comparator |
+| VCM at the first f7 after start-up (startup_vcm) | within 60 uV | 24.7 uV | every corner, worst ss_rc | schematic | startup |
 | VCMC at the first f7 after start-up (startup_vcmc) | within 60 uV | 0.04 uV | every corner | schematic | startup |
-| Settling at 103 kPa with low MIM (settling_low_mim) | at most 0.9 mV | 0.019 mV | ss_low_rc, 0 and 85 C | extracted | settling |
+| Start-up branch current against the core's, once started (startup_branch) | at most 1% | 0.00012% | every corner, worst ff | schematic | startup |
+| Settling at 103 kPa with low MIM (settling_low_mim) | at most 0.9 mV | 0.024 mV | ss_low_rc, 0 and 85 C | extracted | settling |
+| Cf, device model and screened wiring (cvc_cf) | 1866.3 to 1873.7 fF | 1871.5 fF | tt | extracted | capacitors |
+| Cref, device model and screened wiring (cvc_cref) | 10576.3 to 10583.7 fF | 10580.1 fF | tt | extracted | capacitors |
 | DAC half unit (dac_half_unit) | 0.47 to 0.53 code | 0.488 to 0.509 | every corner | schematic | dac |
-| Lowest SENSE level at the excitation edges (sense_dip) | at least 0 V | 0.118 V | every corner, 0 and 85 C | extracted | settling |
-| Drawn converter, settling at 130 kPa (cvc_settling, signoff/cvc.toml) | at most 0.9 mV | at most 0.056 mV | tt, ss, ff, 0 and 85 C | extracted | cvc_settling |
-| Drawn converter, DRC and LVS (signoff/cvc.toml) | no error, match | no error, 106 devices matched | | layout | |
+| Lowest DAC top-plate level over two SAR frames (top_min) | at least -0.1 V | 0.027 V | every corner, 0 and 85 C, worst ss_rc at 0 C | schematic | dac |
+| Lowest SENSE level at the excitation edges (sense_dip) | at least 0 V | 0.117 V | every corner, 0 and 85 C | extracted | settling |
+| Drawn converter, settling at 130 kPa (cvc_settling, signoff/cvc.toml) | at most 0.9 mV | at most 0.116 mV | tt, ss, ff and ss_rc, 0 and 85 C | extracted | cvc_settling |
+| Drawn converter, DRC and LVS (signoff/cvc.toml) | no error, match | no error, matched | | layout | |
+| Drawn difference amplifier, phase margin in both loops (sca_pm, signoff/sca.toml) | at least 55 deg | at least 88.8 deg | tt, ss, ff, ss_rc, ff_rc | extracted | pm_sca |
+| Drawn difference amplifier, DRC and LVS (signoff/sca.toml) | no error, match | no error, 68 devices matched | | layout | |
 
 Every binding row is met, so signoff/pending lists nothing of the specification. The one row not met is the stretch goal for INL, which gates nothing.
 
-Five planted faults, each a patch that signoff applies to a copy, are caught:
+Six planted faults, each a patch that signoff applies to a copy, are caught:
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | DAC bits B4 and B3 exchanged at the top level | tests/faults/dac_bits_b4_b3.patch | function_tt |
-| Both PHI2 switches of the converter cut in the layout script | tests/faults/cvc_cut_phi2.patch | settling |
-| Difference amplifier's Cb drawn as 3.6 pF | tests/faults/sca_cb_3p6.patch | function_tt |
+| Both PHI2 switches of the converter cut, in its netlist and its layout script | tests/faults/cvc_cut_phi2.patch | settling |
+| Difference amplifier's Cb drawn as 3.6 pF, layout rebuilt | tests/faults/sca_cb_3p6.patch | function_tt |
 | PHI1D decoded a cycle early, so it falls before AZ | tests/faults/ctrl_phi1d_early.patch | logic_bench |
+| Start-up device of the bias left on | tests/faults/bias_startup_stuck.patch | startup_branch |
 | One input-pair finger crossed in the drawn converter | tests/faults/cvc_input_finger.patch | lvs (signoff/cvc.toml) |
-
-With Cb at 3.6 pF, convert read 255 at 130 kPa at tt, and the transfer bench's block runs moved the model's Cb to 3.602 pF and its gain from 0.4999 to 0.5552 (one run of each bench at tt on a patched copy).
 
 ## Transfer and linearity
 
 ![Transfer at tt](transfer.png)
 
-The transfer bench converts 100 to 130 kPa in 3 kPa steps, one pressure a frame in one run of the whole circuit. At tt the eleven codes are 15, 37, 60, 83, 105, 128, 150, 173, 195, 218 and 241, and the model gives the same eleven. The dashed line is round(256 (Cs - Cref)/Cf) with the nominal capacitors. The plot is from `make plots` (extracted converter and model at tt).
+The transfer bench converts 100 to 130 kPa in 3 kPa steps, one pressure a frame in one run of the whole circuit. At tt the eleven codes are 15, 38, 60, 83, 105, 128, 150, 173, 196, 218 and 241, and the model gives the same eleven. The dashed line is round(256 (Cs - Cref)/Cf) with the nominal capacitors. The plot is from `make plots` on commit 8d9205b (extracted converter and difference amplifier, and the model, at tt).
 
 ![DNL and INL from the model at tt](linearity.png)
 
-The model converts every pressure from 98 to 132 kPa in 1 Pa steps (34,001 frames, `make records CORNER=C` or `make plots`), which finds each code edge to within 0.0075 LSB. With the parameters of the block runs at each corner it has no missing code, and its largest DNL and INL are at most 0.007 LSB at tt, ss and ff, which is the step of the sweep. This is what the model holds and no more. Its DAC weights are the unit counts of the array, and it contains no capacitor voltage coefficient, op-amp gain compression or mismatch, so the record shows the quantiser, the half unit and the offsets. The 0.6 to 0.8 LSB of the transfer rows is the INL of eleven rounded codes against the line through the first and last, which includes their quantisation.
+The model converts every pressure from 98 to 132 kPa in 1 Pa steps (34,001 frames, `make records CORNER=C` or `make plots`), which finds each code edge to within 0.0075 LSB. It does so once with the nominal DAC and once with the array of each of the three mismatch samples of the transfer bench. Each whole-circuit run prints the capacitance of every DAC unit, and the record takes that sample's group weights from its own run, because ngspice draws mismatch in netlist order and another deck on the same seed draws another array. model/records.tcl fails when the weights that a model uses differ from its run's capacitances by more than 1e-7. From `make plots` on commit 8d9205b (model at tt, parameters and arrays from the transfer runs):
+
+| Array | Largest DNL, LSB | Largest INL, LSB | Missing codes |
+|---|---|---|---|
+| nominal | 0.007 | 0.005 | 0 |
+| sample 1 | 0.008 | 0.009 | 0 |
+| sample 2 | 0.053 | 0.037 | 0 |
+| sample 3 | 0.045 | 0.041 | 0 |
+
+The models that signoff simulates give MIM mismatch as 0.47%/sqrt(um2), so a 2 x 2 um unit varies by about 0.22% and the MSB step by about 0.035 LSB (1 sigma). The record holds no capacitor voltage coefficient, op-amp gain compression or mismatch outside the DAC, so it shows the quantiser, the half unit, the offsets and the array. The 0.6 to 0.8 LSB of the transfer rows is the INL of eleven rounded codes against the line through the first and last, which includes their quantisation.
 
 ## Noise
 
 ![Input-referred noise densities at ff](noise.png)
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figure is an estimate from .noise and sampled kT/C. The noise bench holds each part of the chain at its operating point in one deck, integrates each output spectrum with the weight that the sampling gives it, and refers the result to the sensor through the converter's measured sensitivity (0.481 mV/fF at ff). The plot shows the densities of the four largest terms at ff, the worst corner. The double-sampling weight 4 sin^2(pi f T), T = 34 us, is drawn at its mean above 1/(4T), where the .noise grid cannot follow it.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figure is an estimate from .noise and sampled kT/C. The noise bench holds each part of the chain at its operating point in one deck, integrates each output spectrum with the weight that the sampling gives it, and refers the result to the sensor through the converter's measured sensitivity (0.481 mV/fF at ff, noise bench of the CI run above). The plot shows the densities of the four largest terms at ff, the worst corner. The double-sampling weight 4 sin^2(pi f T), T = 34 us, is drawn at its mean above 1/(4T), where the .noise grid cannot follow it.
 
 | Term at ff, 85 C | fF rms |
 |---|---|
-| Converter op-amp, after double sampling | 0.448 |
+| Converter op-amp, after double sampling | 0.454 |
 | VCM divider, times the transfer noise gain of 14.3 | 0.203 |
-| Difference amplifier, autozero and amplify | 0.553 |
+| Difference amplifier, autozero and amplify | 0.535 |
 | DAC sampling, kT/C | 0.134 |
 | Comparator | 0.088 |
 | VCMC, two samples | 0.130 |
-| Total, root sum of squares | 0.769 |
+| Total, root sum of squares | 0.759 |
 
 ## Drawn converter
 
 ![Drawn converter](cvc_layout.png)
 
-The converter is drawn by layout/cvc.tcl from the kit's Magic device generators: a common-centroid input pair with dummies, a matched mirror, Cf inside the Cref array with a ring of dummy units, and the reset switch beside the pair. It is 310.5 x 265.5 um. `signoff run signoff/cvc.toml` finds no DRC error in the kit's KLayout deck or in Magic's full rules, and LVS matches 106 devices. Magic extracts about 10 fF of fringe on each MIM unit, so the units are drawn at 9.24 um, which gives 1.871 pF for Cf and 10.580 pF for Cref extracted.
+The converter is drawn by layout/cvc.tcl from the kit's Magic device generators: a common-centroid input pair with dummies, a matched mirror, Cf inside the Cref array with a ring of dummy units, and the reset switch beside the pair. It is 310.5 x 265.5 um. `signoff run signoff/cvc.toml` finds no DRC error in the kit's KLayout deck or in Magic's full rules, and LVS matches.
+
+The converter signs off on a screened extraction, build/layout/cvc_screened.spice, which the layout target writes with Magic and a copy of the kit's technology file in which the MIM top plate (cap1) lies between metal3 and metal4 in the extraction plane order, as in silicon. The file as installed orders cap1 after every metal, so the metal4 that contacts each top plate couples straight through to the metal3 bottom plate, on top of the device model that already holds the unit's area and edge terms. One 9.24 um unit extracts 8.17 fF between its plates that way and 1.09 fF screened. The other blocks keep signoff's own extraction, because their capacitors work as ratios of equal units or as decoupling. Cf and Cref units are 9.43 um, sized on the device model plus the screened wiring. The two extractions of the drawn converter, on the same GDS:
+
+| Capacitance | signoff's extraction | screened extraction |
+|---|---|---|
+| all wiring | 3238.4 fF | 1952.6 fF |
+| SENSE to VCV | 110.57 fF | 35.99 fF |
+| SENSE to the Cref plate | 557.82 fF | 133.26 fF |
+| Z to AOUT (across Cc) | 668.15 fF | 43.44 fF |
+
+The screened netlist holds 60% of the first, above the half that signoff's `extracted` key asks. On it, bench capacitors reads Cf = 1871.5 fF and Cref = 10580.1 fF at tt (rows cvc_cf and cvc_cref), so code zero lies at 98.0 kPa and full scale at 132.0 kPa. The schematic alone reads 1835.5 and 10447 fF.
+
+## Drawn difference amplifier
+
+![Drawn difference amplifier](sca_layout.png)
+
+layout/sca.tcl draws the difference amplifier with its op-amp from the same generators and the procedures of layout/place.tcl, taking sizes and unit counts from cells/sca.spice and cells/opamp.spice: a common-centroid input pair with dummies, a matched mirror, Ca's 2 and Cb's 4 units of 1 pF interleaved in one array with a ring of dummy units, and the autozero switch at the right end of the last row, beside the SUM and VX spines. It is 91,378 um2. `signoff run signoff/sca.toml` finds no DRC error, LVS matches 68 devices, and row sca_pm is met at tt, ss, ff, ss_rc and ff_rc (88.8 to 92.4 deg).
+
+It signs off on signoff's own extraction, which counts the same MIM excess as for the converter. Because every unit of Ca and Cb carries the same excess, the gain does not move, but Cc reads high, which flatters phase margin:
+
+| Capacitance | signoff's extraction | screened extraction |
+|---|---|---|
+| all wiring | 3378.4 fF | 2341.3 fF |
+| SUM to VCV (Ca) | 98.77 fF | 16.05 fF |
+| SUM to PLATE (Cb) | 196.83 fF | 31.34 fF |
+| Z to AOUT (across Cc, 15.05 pF on the model) | 668.04 fF, +4.4% | 43.33 fF, +0.3% |
+| VX to SUM | 1.47 fF | 1.47 fF |
+| Gain Ca/Cb | 0.50009 | 0.50009 |
+
+The phase margin keeps more than 30 degrees against its limit, far beyond what 4.4% of Cc moves. VX to SUM is an uncharged capacitor across Cb, and the layout keeps it small (doc/design_notes.md, Autozero switch coupled VX to SUM).
 
 ## Model
 
@@ -187,23 +231,24 @@ Its parameters are read as plusargs. With none it is the ideal converter, round(
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
-| Cf, pF | 1.8706 | 1.8706 | 1.8706 |
+| Cf, pF | 1.8715 | 1.8715 | 1.8715 |
 | Cref, pF | 10.580 | 10.580 | 10.580 |
-| Virtual ground parasitics, pF | 2.207 | 2.207 | 2.207 |
+| Virtual ground parasitics, pF | 2.213 | 2.213 | 2.213 |
 | Converter op-amp gain | 63,278 | 68,251 | 47,031 |
-| Converter op-amp GBW, MHz | 0.983 | 0.985 | 0.972 |
+| Converter op-amp GBW, MHz | 1.023 | 1.025 | 1.012 |
 | Converter offset, mV | -0.54 | -0.44 | -0.87 |
 | Reset injection, fC | -0.85 | -0.73 | -0.99 |
-| Difference-amplifier gain | 0.499988 | 0.499989 | 0.499984 |
-| Difference-amplifier offset, mV | -0.53 | -0.43 | -0.85 |
-| Autozero injection, fC | -0.056 | 0.018 | -0.144 |
-| DAC half unit, units | 0.373 | 0.366 | 0.378 |
-| DAC top-plate parasitic, units | 8.82 | 9.85 | 7.41 |
+| Ca and Cb, pF | 2.0987, 4.1966 | 2.0987, 4.1966 | 2.0987, 4.1966 |
+| Summing-node parasitic, pF | 0.248 | 0.248 | 0.248 |
+| Difference-amplifier offset, mV | -0.54 | -0.44 | -0.87 |
+| Autozero injection, fC | 0.146 | 0.249 | -0.071 |
+| DAC half unit, units | 0.403 | 0.372 | 0.390 |
+| DAC top-plate parasitic, units | 7.75 | 9.86 | 6.81 |
 | Comparator offset, mV | 0.014 | 0.019 | 0.008 |
-| Model's converter step against the block run's, mV | 0.005 | -0.005 | -0.015 |
-| model_diff_lsb | 0 | 0 | 1 |
+| Model's converter step against the block run's, mV | 0.021 | 0.010 | -0.004 |
+| model_diff_lsb | 0 | 1 | 1 |
 
-At ff the model differs by one code at 103 and 124 kPa. Its edges to codes 38 and 196 lie at 103.007 and 124.003 kPa (from the 1 Pa record at ff), 0.05 and 0.02 LSB above those pressures, and the transistors put both edges just below them.
+At ss the model differs by one code at 124 kPa (195 on transistors, 196 in the model), and at ff at 103 and 124 kPa (38 and 196 on transistors, 37 and 195 in the model). The code edges at these pressures were not examined for this build.
 
 ## Logic
 
@@ -228,6 +273,8 @@ RST_N has no synchroniser, so it must be released while CLK is low, within 1 us 
 |---|---|
 | Performance tables, faults | `signoff run signoff/seacdc.toml` (CI), build/signoff/seacdc |
 | Drawn converter, DRC, LVS, cvc_settling | `signoff run signoff/cvc.toml` (CI), build/signoff/cvc |
-| Plots, records at tt | `make plots` |
-| Records at ss and ff | model/records.tcl on the parameter files that the transfer bench wrote in the signoff run above. `make records CORNER=C` makes the same from a transfer run of its own |
+| Drawn difference amplifier, DRC, LVS, sca_pm | `signoff run signoff/sca.toml` (CI), build/signoff/sca |
+| Both extractions of each drawn block | Magic with the kit's technology file and with the screened copy, through the procedures of layout/screened.tcl, on build/layout/cvc.gds and sca.gds of commit 8d9205b (`signoff extract` gives the same netlist for sca) |
+| Plots, records at tt with the mismatch samples | `make plots` |
+| Records at ss and ff | `make records CORNER=C`, not run for this build |
 | Crossings of the specification's ranges | `make crossings`, doc/design_notes.md |

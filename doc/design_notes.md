@@ -113,6 +113,19 @@ The model's every-code record took the DAC's unit counts as its weights, so its 
 
 The models that signoff simulates (the kit's combined models) give MIM mismatch as 0.47%/sqrt(um2) (`sw_mm_cmim`), not the 2.8% of the library that signoff does not load, so a DAC unit varies by about 0.22% and the MSB step by about 0.035 LSB (1 sigma). Over 200 units of 2 x 2 um at seeds 1 and 2 the spread measured 0.20 to 0.23%.
 
+### Autozero switch coupled VX to SUM
+With the difference amplifier drawn, convert at tt read 16, 241 and 16, offset rose from 0.1 to 0.9 LSB and the model row came to its limit of 1 LSB at tt, ss and ff (clean-clone run of .ci/run on commit 057e6b7). The autozero switch was drawn at the left end of its own row, so its SUM and VX tracks ran side by side in met3 across the width of the rows to their spines and coupled 7.06 fF, with 0.47 fF more from AOUT. That capacitor sits across Cb with no charge at the end of autozero, so it takes a share of Cb's charge in amplify and moves VX. A run with the 179 fF from SUM to VSS removed from the extraction still read 16. A run with the VX and AOUT couplings removed read 15, so those were the cause (`signoff sim signoff/seacdc.toml convert --corner tt` with `extracted` pointed at the edited netlist, in a scratch copy).
+
+The switch now sits at the right end of the last row, beside the spines, so the two tracks run together for a few um only. XA_Z, which follows VX through Cc, then lay beside SUM along the spines and coupled 7.0 fF, so VSS now runs between them. VX and AOUT to SUM are 1.9 fF, convert at tt reads 15, 241 and 15 and the model row 0 at tt.
+
+### Difference amplifier's first layout faults
+- The first interleaved array required one unit size for both groups, so the sca_cb_3p6 patch (Cb units of 21.07 um) stopped the layout build. Each unit now sits centred in a slot of the larger unit, and the dummies are the larger unit.
+- With SUM as the first spine, every logic net's met3 track crossed under it, 0.1 to 0.5 fF each and about 3.5 fF in all. SUM is now the last spine.
+- A DC sweep of the output switch inside pm_sca re-solved all three circuits at each point, with gmin stepping at ss_rc, and the run took over 5 minutes. The sweep has its own deck, benches/sca_switch.sp.
+
+### Layout fault refused by the screened extraction
+With the converter on its screened extraction, the PHI2 cut in the layout script alone made signoff stop the settling bench, because `extracted` must match the schematic ("build/layout/cvc_screened.spice is not an extraction of this cell"), and the fault counted as not caught. The patch now cuts both switches in cells/cvc.spice and layout/cvc.tcl alike. On a patched copy, settling at ss misses at 11020 mV.
+
 ### Tool traps in the flow bench
 - In OpenROAD 26Q2, `sta::max_fanout_violation_count` crashes with signal 11 when no limit report has run in the session. benches/flow.tcl runs `report_check_types -max_slew -max_capacitance -max_fanout -violators` first.
 - When detailed routing is clean, 5_route_drc.rpt is empty, so an empty file cannot tell a clean route from a missing one. The bench counts the DRC markers stored in 6_final.odb and fails when the marker list is absent.
@@ -161,3 +174,5 @@ With the logic as digital events a whole-circuit run is dominated by the analog 
 The spec check took 210 s and the two planted faults 43 s. The first build's transistor-level logic cost 536 s for a convert run at ss and 1660 s for a transfer at ss, and its spec check took 2034 s. The plan's 30 s for a run of start-up, one frame and eight more cycles (116 us) is now met for convert, at about 18 s scaled from the three-frame run. A clean-clone run of .ci/run (build, tcltest cases and both configurations) took 6.5 minutes on 8 CPUs and 41.5 minutes of CPU in all, so on 2 CPUs it should take about 21 minutes, inside the 30 minutes that CI aims at. A run on 2 CPUs was not made.
 
 The model, the logic bench and the flow added three costs, measured in the clean-clone run of .ci/run on commit 6f0a8d3 (8 CPUs). The transfer bench's block runs for the model take 7.2 to 7.9 s of analysis beside 123 to 131 s for the whole circuit. The flow bench took 78 s of wall time and the logic bench under 2 s. The whole run took 5.9 minutes and 38.3 minutes of CPU, with the seacdc spec check at 260 s and its four faults at 62 s. At about 19 minutes on 2 CPUs it stays inside the 30 minutes that CI aims at, although a run on 2 CPUs was not made.
+
+With the difference amplifier drawn and simulated from its extraction, a whole-circuit run costs about twice as much. In the clean-clone run of .ci/run on commit 8d9205b (8 CPUs), convert took 76 to 102 s of analysis a run (698 s over its eight runs, against 304 s before) and transfer 1670 s over its six runs, the longest 285 s. The seacdc spec check took 507 s and its five faults 127 s, and the whole run took 12.2 minutes and 63.6 minutes of CPU. That run shared the machine with `make plots` at two jobs, so these are upper figures. Scaled by CPU time, a run on 2 CPUs would take about 32 minutes, beyond the 30 minutes that CI aims at and within the plan's 40. A run on 2 CPUs was not made.
