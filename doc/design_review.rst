@@ -123,7 +123,7 @@ Results are from `signoff run signoff/seacdc.toml` in the clean-clone run of .ci
      - The CPU budget left out fault reruns and the extracted converter: fault entries on function and offset add about 516 s, a model fault about 420 s.
      - Serious
      - Circuit faults aim at function_tt (one run) or at the settling row, and the run costs were measured again with the extraction in every bench.
-     - doc/design_notes.md, Run costs: spec check 210 s and faults 43 s on 8 CPUs on commit dc5db40, and 507 s and 127 s in the run of this table, which shared the machine with `make plots`.
+     - doc/design_notes.md, Run costs: spec check 210 s and faults 43 s on 8 CPUs on commit dc5db40, and 389 s and 149 s in the clean-clone run on commit 8048f6f.
    * - R22
      - A cvc_settling bench loaded by a capacitor and fed by a VCM source would load the block with a stand-in. CMP was the only block output with no load at the logic boundary.
      - Medium
@@ -152,7 +152,7 @@ Results are from `signoff run signoff/seacdc.toml` in the clean-clone run of .ci
    * - R27
      - pm_sca held the amplify loop at VX = 0.9 V as the level where the output switch conducts least, but the transmission gate is weakest below that at ss, 0 C and 1.62 V.
      - Low
-     - Bench sca_switch (signoff/sca.toml) sweeps VX through the drawn switch at ss, 0 C and 1.62 V: weakest at 0.83 V (5.78 kohm, against 3.00 kohm at 0.9 V), 0.845 V on the schematic (5.12 kohm). pm_sca holds the loop at 0.83 V. The review's 7.2 and 4.9 kohm were not reproduced.
+     - Bench sca_switch (`signoff sim signoff/sca.toml sca_switch --corner ss`, run by hand, since signoff runs no bench that no row uses) sweeps VX through the drawn switch at ss, 0 C and 1.62 V: weakest at 0.83 V (5.78 kohm, against 3.00 kohm at 0.9 V), 0.845 V on the schematic (5.12 kohm). pm_sca holds the loop at 0.83 V. The review's 7.2 and 4.9 kohm were not reproduced.
      - Row sca_pm (signoff/sca.toml, drawn sca, tt, ss, ff, ss_rc, ff_rc): met, at least 88.8 deg.
    * - R28
      - VCM and VCMC were decoupled with 50 x 50 um MIM units, beyond the 30 um that the kit's generator draws.

@@ -277,4 +277,5 @@ RST_N has no synchroniser, so it must be released while CLK is low, within 1 us 
 | Both extractions of each drawn block | Magic with the kit's technology file and with the screened copy, through the procedures of layout/screened.tcl, on build/layout/cvc.gds and sca.gds of commit 8d9205b (`signoff extract` gives the same netlist for sca) |
 | Plots, records at tt with the mismatch samples | `make plots` |
 | Records at ss and ff | `make records CORNER=C`, not run for this build |
+| Weakest level of the difference amplifier's output switch (R27) | `signoff sim signoff/sca.toml sca_switch --corner ss`, outside CI |
 | Crossings of the specification's ranges | `make crossings`, doc/design_notes.md |

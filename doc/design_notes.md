@@ -175,4 +175,4 @@ The spec check took 210 s and the two planted faults 43 s. The first build's tra
 
 The model, the logic bench and the flow added three costs, measured in the clean-clone run of .ci/run on commit 6f0a8d3 (8 CPUs). The transfer bench's block runs for the model take 7.2 to 7.9 s of analysis beside 123 to 131 s for the whole circuit. The flow bench took 78 s of wall time and the logic bench under 2 s. The whole run took 5.9 minutes and 38.3 minutes of CPU, with the seacdc spec check at 260 s and its four faults at 62 s. At about 19 minutes on 2 CPUs it stays inside the 30 minutes that CI aims at, although a run on 2 CPUs was not made.
 
-With the difference amplifier drawn and simulated from its extraction, a whole-circuit run costs about twice as much. In the clean-clone run of .ci/run on commit 8d9205b (8 CPUs), convert took 76 to 102 s of analysis a run (698 s over its eight runs, against 304 s before) and transfer 1670 s over its six runs, the longest 285 s. The seacdc spec check took 507 s and its five faults 127 s, and the whole run took 12.2 minutes and 63.6 minutes of CPU. That run shared the machine with `make plots` at two jobs, so these are upper figures. Scaled by CPU time, a run on 2 CPUs would take about 32 minutes, beyond the 30 minutes that CI aims at and within the plan's 40. A run on 2 CPUs was not made.
+With the difference amplifier drawn and simulated from its extraction, a whole-circuit run costs about twice as much. In the clean-clone run of .ci/run on commit 8d9205b (8 CPUs), convert took 76 to 102 s of analysis a run (698 s over its eight runs, against 304 s before) and transfer 1670 s over its six runs, the longest 285 s. That run shared the machine with `make plots` at two jobs. The clean-clone run on commit 8048f6f, which changed only documents, had the machine to itself: the seacdc spec check took 389 s and its five faults 149 s, and the whole run 10.3 minutes and 60.0 minutes of CPU. Scaled by CPU time, a run on 2 CPUs would take about 30 minutes, at the 30 minutes that CI aims at and within the plan's 40. A run on 2 CPUs was not made.
