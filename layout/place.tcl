@@ -62,6 +62,17 @@ proc place::via3 {x y} {
     sky130::via3_draw
 }
 
+# Folder for the GDS and cell files, build/layout unless LAYOUT_OUT names another
+proc place::output_folder {root} {
+    if {[info exists ::env(LAYOUT_OUT)]} {
+        set out $::env(LAYOUT_OUT)
+    } else {
+        set out [file join $root build layout]
+    }
+    file mkdir $out
+    return $out
+}
+
 # DEVICE CELLS
 proc place::begin {name path} {
     variable top $name

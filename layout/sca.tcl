@@ -2,12 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout netlist.tcl]
 source [file join $root layout place.tcl]
 
-if {[info exists env(LAYOUT_OUT)]} {
-    set out $env(LAYOUT_OUT)
-} else {
-    set out [file join $root build layout]
-}
-file mkdir $out
+set out [place::output_folder $root]
 
 set sca [netlist::read [file join $root cells sca.spice]]
 set opamp [netlist::read [file join $root cells opamp.spice]]
