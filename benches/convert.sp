@@ -82,6 +82,14 @@ let exc_mv = abs(vexc - vrefin)*1e3
 * top plate low point, every r0 and r8 after the first
 meas tran topmin min v(xdut.top) from=50u to=244u
 
+* VCMC just before every r0, when the DAC takes its sample, against the second f7
+let vcmc_r0_uv = 0
+foreach reading 81.99u 145.99u 209.99u
+  meas tran vcmcr0 find v(xdut.vcmc) at=$reading
+  let vcmc_r0_uv = max(vcmc_r0_uv, abs(vcmcr0 - vcmc2)*1e6)
+  let vcmcr0 = -1
+end
+
 if good
   let code_100 = codes[0]
   let code_130 = codes[1]
@@ -106,6 +114,7 @@ if good
   echo "vcmc_first_f7_uv = $&vcmc_uv"
   echo "exc_f7_error_mv = $&exc_mv"
   echo "top_min_v = $&topmin"
+  echo "vcmc_r0_error_uv = $&vcmc_r0_uv"
 end
 .endc
 .end

@@ -39,6 +39,11 @@ proc reading_time {index} {
     return [expr {[frame_start $index] + $::frame_us + 29.5}]
 }
 
+# The top plate against VCMC 50 ns before that r8, with the LSB on trial
+proc residue_time {index} {
+    return [expr {[reading_time $index] - 1.55}]
+}
+
 # DAC DEVICES
 # Each mismatch sample draws its own array, in netlist order from one seeded stream,
 # so a deck with other devices ahead draws another. The whole-circuit deck therefore
@@ -78,7 +83,7 @@ proc deck_text {} {
 
     set last [reading_time [expr {[llength $pressures] - 1}]]
     lappend lines ".control" "set num_threads=1" "set xtrtol=7"
-    lappend lines "save v(vdd) v(done) [join [lmap bit $bits {string cat v( $bit )}]]"
+    lappend lines "save v(vdd) v(done) v(xdut.top) v(xdut.vcmc) [join [lmap bit $bits {string cat v( $bit )}]]"
     lappend lines "tran 1u [expr {$last + 0.5}]u"
     lappend lines "rusage time"
     lappend lines {*}[seacdc::model::capacitance_lines xdut.xdac $dac_devices]
@@ -86,6 +91,7 @@ proc deck_text {} {
         set at [reading_time $index]u
         lappend lines "meas tran level_${index}_vdd find v(vdd) at=$at"
         lappend lines "meas tran level_${index}_done find v(done) at=$at"
+        lappend lines "meas tran level_${index}_residue find v(xdut.top,xdut.vcmc) at=[residue_time $index]u"
         foreach bit $bits {
             lappend lines "meas tran level_${index}_$bit find v($bit) at=$at"
         }
@@ -148,6 +154,7 @@ puts "analysis_s = $seconds"
 
 # CODES
 set codes {}
+set residues {}
 for {set index 0} {$index < [llength $pressures]} {incr index} {
     foreach name [list vdd done {*}$bits] {
         set value($name) [log_value $text level_${index}_$name transfer.log]
@@ -159,6 +166,7 @@ for {set index 0} {$index < [llength $pressures]} {incr index} {
     }
     set code [seacdc::transfer::code_from_bits [lmap bit $bits {set value($bit)}] $value(vdd)]
     lappend codes $code
+    lappend residues [log_value $text level_${index}_residue transfer.log]
     puts "code_$pressure = $code"
 }
 
@@ -413,18 +421,23 @@ if {[catch {exec vvp -N $harness +pressures=$list {*}[seacdc::model::plusargs $p
 set channel [open $model_log]
 set model_text [read $channel]
 close $channel
-if {[catch {seacdc::model::read_codes $model_text $pressures} model_codes]} {
-    puts stderr "transfer: $model_codes (see $model_log)"
-    exit 1
+foreach {name reader} {model_codes read_codes model_values read_values} {
+    if {[catch {seacdc::model::$reader $model_text $pressures} $name]} {
+        puts stderr "transfer: [set $name] (see $model_log)"
+        exit 1
+    }
 }
 
 set record [file join $folder transfer.txt]
 set channel [open $record w]
-puts $channel "# pressure_kpa code model_code"
+puts $channel "# pressure_kpa code model_code model_value value"
 set difference 0
-foreach pressure $pressures code $codes model_code $model_codes {
-    puts $channel "$pressure $code $model_code"
+foreach pressure $pressures code $codes model_code $model_codes model_value $model_values residue $residues {
+    set value [format %.4f [seacdc::model::unrounded_code $parameters $code $residue]]
+    puts $channel "$pressure $code $model_code $model_value $value"
+    puts "value_$pressure = $value"
     puts "model_code_$pressure = $model_code"
+    puts "model_value_$pressure = $model_value"
     set difference [tcl::mathfunc::max $difference [expr {abs($code - $model_code)}]]
 }
 close $channel

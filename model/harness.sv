@@ -80,6 +80,7 @@ module seacdc_harness;
   always @(posedge done) begin
     #500;
     $display("code %0.4f %0d", pressures[codes_seen], code);
+    $display("value %0.4f %0.4f", pressures[codes_seen], analog.sampled_code());
     codes_seen++;
     if (codes_seen == pressures.size())
       $finish;

@@ -245,6 +245,18 @@ module seacdc_model (
   always @(held or trial or vx_sampled)
     cmp = top_v() > 1e-3 * cmp_offset_mv;
 
+  // Held sample as a code before the SAR rounds it: the units that the trials must move
+  // to bring the top plate to the trip point, in mean steps and less half a step.
+  function automatic real sampled_code();
+    real switched = 0.0;
+    real units = dac_fixed_units * (vref_v - vx_sampled) + dac_half_units * vref_v;
+    for (int bit_index = 0; bit_index < 8; bit_index++)
+      switched += dac_weight[bit_index];
+    units += switched * (vref_v - vx_sampled);
+    units -= 1e-3 * cmp_offset_mv * top_units();
+    return units / vref_v / (switched / 255.0) - 0.5;
+  endfunction
+
   // REPORT
   function automatic void report();
     real beta = cf_pf * 1e-12 / vg_total_f();

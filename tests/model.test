@@ -135,6 +135,50 @@ test model-3.3 {missing code fails} -body {
     seacdc::model::read_codes "code 100.0000 15\n" {100 103}
 } -returnCodes error -result {model gave 1 codes for 2 pressures}
 
+test model-3.4 {values beside the codes} {
+    seacdc::model::read_values "code 100.0000 15\nvalue 100.0000 15.0612\ncode 103.0000 38\nvalue 103.0000 37.6180\n" {100 103}
+} {15.0612 37.6180}
+
+test model-3.5 {garbled value fails} -body {
+    seacdc::model::read_values "value 100.0000 15.06x\nvalue 103.0000 37.6\n" {100 103}
+} -returnCodes error -result {model value "15.06x" is not a number}
+
+test model-3.6 {code out of range fails} -body {
+    seacdc::model::read_codes "code 100.0000 15\ncode 103.0000 256\n" {100 103}
+} -returnCodes error -result {model code "256" is not an integer from 0 to 255}
+
+# UNROUNDED CODE FROM THE RESIDUE
+# An ideal array of 512.5 units on the top plate at 0.9 V, so a step is 0.9/512.5 V.
+proc ideal_dac {} {
+    set parameters [dict create vref_v 0.9 dac_fixed_units 257.0 dac_half_units 0.5 \
+        dac_top_units 0.0 cmp_offset_mv 0.0]
+    for {set bit 0} {$bit < 8} {incr bit} {
+        dict set parameters dac_w$bit [expr {2.0 ** $bit}]
+    }
+    return $parameters
+}
+
+test model-4.1 {bit 0 kept, residue above the trip point} {
+    format %.4f [seacdc::model::unrounded_code [ideal_dac] 37 [expr {0.3 * 0.9 / 512.5}]]
+} 36.8000
+
+test model-4.2 {bit 0 dropped, residue below the trip point} {
+    format %.4f [seacdc::model::unrounded_code [ideal_dac] 36 [expr {-0.2 * 0.9 / 512.5}]]
+} 36.3000
+
+test model-4.3 {trip point above VCMC} {
+    set parameters [dict replace [ideal_dac] cmp_offset_mv [expr {1e3 * 0.1 * 0.9 / 512.5}]]
+    format %.4f [seacdc::model::unrounded_code $parameters 37 [expr {0.3 * 0.9 / 512.5}]]
+} 36.7000
+
+test model-4.4 {missing weight fails} -body {
+    seacdc::model::unrounded_code [dict remove [ideal_dac] dac_w5] 37 0.0
+} -returnCodes error -result {no dac_w5 measured}
+
+test model-4.5 {garbled residue fails} -body {
+    seacdc::model::unrounded_code [ideal_dac] 37 0.3m
+} -returnCodes error -result {residue is "0.3m", not a number}
+
 # DAC DEVICES AND THEIR PRINTED CAPACITANCES
 proc part_counts {devices} {
     set counts {}

@@ -191,30 +191,75 @@ proc seacdc::model::sca_gain {parameters} {
     return [expr {$ca_pf / ($cb_pf + ($ca_pf + $cb_pf + $csum_pf) / $sca_opamp_gain)}]
 }
 
+# UNROUNDED CODE
+# A conversion's code before rounding, from the top plate against VCMC just before the
+# SAR takes the LSB, when the trial holds the code with bit 0 set. The units on trial
+# and the residue give the units that bring the top plate to the trip point, as in the
+# model's sampled_code, in mean steps and less half a step.
+proc seacdc::model::unrounded_code {parameters code residue_v} {
+    set weights [lmap bit {0 1 2 3 4 5 6 7} {string cat dac_w $bit}]
+    require $parameters [list vref_v dac_fixed_units dac_half_units dac_top_units cmp_offset_mv {*}$weights]
+    require [dict create residue $residue_v] residue
+    if {![string is integer -strict $code] || $code < 0 || $code > 255} {
+        error "code \"$code\" is not an integer from 0 to 255"
+    }
+    dict with parameters {}
+    set switched 0.0
+    set removed 0.0
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set weight [dict get $parameters dac_w$bit]
+        set switched [expr {$switched + $weight}]
+        if {(($code | 1) >> $bit) & 1} {
+            set removed [expr {$removed + $weight}]
+        }
+    }
+    set total [expr {$dac_fixed_units + $dac_half_units + $dac_top_units + $switched}]
+    set units [expr {$removed + ($residue_v - 1e-3 * $cmp_offset_mv) * $total / $vref_v}]
+    return [expr {$units / ($switched / 255.0) - 0.5}]
+}
+
 # HARNESS OUTPUT
-# Lines "code PRESSURE CODE" in order, one for every pressure asked for.
-proc seacdc::model::read_codes {text pressures} {
-    set codes {}
+# Lines "KIND PRESSURE NUMBER" in order, one of each kind for every pressure asked for:
+# "code" carries the SAR's code and "value" the held sample before rounding.
+proc seacdc::model::read_frames {text pressures kind} {
+    set numbers {}
     foreach line [split $text \n] {
-        if {![regexp {^code\s+(\S+)\s+(\S+)\s*$} $line -> pressure code]} {
+        if {![regexp "^$kind\\s+(\\S+)\\s+(\\S+)\\s*\$" $line -> pressure number]} {
             continue
         }
+        set index [llength $numbers]
+        if {$index >= [llength $pressures]} {
+            error "model gave more ${kind}s than the [llength $pressures] pressures"
+        }
+        if {![string is double -strict $pressure] || abs($pressure - [lindex $pressures $index]) > 1e-3} {
+            error "model $kind $index is for pressure $pressure, expected [lindex $pressures $index]"
+        }
+        lappend numbers $number
+    }
+    if {[llength $numbers] != [llength $pressures]} {
+        error "model gave [llength $numbers] ${kind}s for [llength $pressures] pressures"
+    }
+    return $numbers
+}
+
+proc seacdc::model::read_codes {text pressures} {
+    set codes [read_frames $text $pressures code]
+    foreach code $codes {
         if {![string is integer -strict $code] || $code < 0 || $code > 255} {
             error "model code \"$code\" is not an integer from 0 to 255"
         }
-        set index [llength $codes]
-        if {$index >= [llength $pressures]} {
-            error "model gave more codes than the [llength $pressures] pressures"
-        }
-        if {![string is double -strict $pressure] || abs($pressure - [lindex $pressures $index]) > 1e-3} {
-            error "model code $index is for pressure $pressure, expected [lindex $pressures $index]"
-        }
-        lappend codes [scan $code %d]
     }
-    if {[llength $codes] != [llength $pressures]} {
-        error "model gave [llength $codes] codes for [llength $pressures] pressures"
+    return [lmap code $codes {scan $code %d}]
+}
+
+proc seacdc::model::read_values {text pressures} {
+    set values [read_frames $text $pressures value]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "model value \"$value\" is not a number"
+        }
     }
-    return $codes
+    return $values
 }
 
 # DAC PARTS

@@ -112,6 +112,8 @@ The converter signs off on an extraction of its own (see Drawn converter), becau
 | Pressure of code zero before trim, reported (span_zero) | none | 98.0 kPa | | | ss_rc 124.1, ff_rc 73.7 | extracted | span |
 | Pressure of full scale before trim, reported (span_full) | none | 132.0 kPa | | | ss_rc 162.7, ff_rc 103.5 | extracted | span |
 
+The span rows move with the MIM spread, which the chip does not trim. They are simulated on the kit's combined models, which signoff loads. The kit's older ngspice model files give a 9.43 um unit 0.27% more capacitance (2.0 fF/um2 on the drawn size less 0.025 um plus 0.19 fF/um of edge, against 2.0 fF/um2 on the drawn size plus 0.15 um), so Cf would read about 1876.5 fF and Cref 10608.7 fF, and code zero would move by about 4 LSB. That lies well inside the spread that the span rows report.
+
 The logic and flow rows have no process corner. They are listed under tt because signoff files a corner-free command there. The kit has no library at 1.62 V or 1.98 V, so the flow's slow corner is the ss_100C_1v60 Liberty (lower supply and hotter than ss) and its fast corner ff_n40C_1v95 (colder than ff, at 30 mV less supply).
 
 The power figure covers the analog blocks and the kit cells at the logic's boundary. The flow's power report adds 0.45 uW for the logic itself (OpenSTA at tt_025C_1v80 and 250 kHz, with the routed parasitics and its default activity of 0.1 toggles a cycle on every input), so the IP draws 219.0 uW at typical.
@@ -166,7 +168,23 @@ The model converts every pressure from 98 to 132 kPa in 1 Pa steps (34,001 frame
 | sample 2 | 0.053 | 0.037 | 0 |
 | sample 3 | 0.045 | 0.041 | 0 |
 
-The models that signoff simulates give MIM mismatch as 0.47%/sqrt(um2), so a 2 x 2 um unit varies by about 0.22% and the MSB step by about 0.035 LSB (1 sigma). The record holds no capacitor voltage coefficient, op-amp gain compression or mismatch outside the DAC, so it shows the quantiser, the half unit, the offsets and the array. The 0.6 to 0.8 LSB of the transfer rows is the INL of eleven rounded codes against the line through the first and last, which includes their quantisation.
+The models that signoff simulates (the kit's combined models) give MIM mismatch as 0.47%/sqrt(um2), so a 2 x 2 um unit varies by about 0.22% and the step at the MSB transition, 128 units against the other 127, by about 0.035 LSB (1 sigma). The kit's older ngspice model files state 2.8%/sqrt(um2), six times more, which would make a unit vary by 1.3% and the MSB step by about 0.21 LSB (1 sigma). Both are computed from the unit's area, not simulated. The record holds no capacitor voltage coefficient, op-amp gain compression or mismatch outside the DAC, so it shows the quantiser, the half unit, the offsets and the array. The 0.6 to 0.8 LSB of the transfer rows is the INL of eleven rounded codes against the line through the first and last, which includes their quantisation.
+
+### Offset budget
+
+The offset row holds the code at 100 kPa within 2 LSB of 15.1 without trim. Each term below is a budget, worked out from the circuit, except where a measured figure is named. Every term is a systematic shift, so they add.
+
+| Term at 100 kPa, no mismatch | LSB |
+|---|---|
+| Reset injection left unsettled in V1 | 0.1 |
+| Autozero injection of the difference amplifier | 0.2 |
+| VX to SUM coupling of the drawn difference amplifier (1.47 fF, uncharged at autozero, then holding VX - VCM = 0.675 V across the 4.2 pF at SUM, so 0.24 mV at VX) | 0.13 |
+| DAC top-switch injection | 0.05 |
+| VCMC error at r0 (row vcmc_r0 holds it within 60 uV, 0.034 LSB) | 0.034 |
+| Comparator systematic offset (row comparator_offset, at most 0.88 mV) | 0.5 |
+| Sum against 2 | 1.01 |
+
+The VX to SUM term follows VX - VCM, so it falls to about 0.05 LSB at 130 kPa and also shows as a gain error of about 0.09 LSB over the range. The offset measured on the whole circuit is far smaller than the sum (see the offset row), because the comparator's offset is budgeted at half a code and reads under 0.03 mV.
 
 ## Noise
 
