@@ -91,7 +91,9 @@ proc deck_text {} {
         set at [reading_time $index]u
         lappend lines "meas tran level_${index}_vdd find v(vdd) at=$at"
         lappend lines "meas tran level_${index}_done find v(done) at=$at"
-        lappend lines "meas tran level_${index}_residue find v(xdut.top,xdut.vcmc) at=[residue_time $index]u"
+        foreach node {top vcmc} {
+            lappend lines "meas tran level_${index}_$node find v(xdut.$node) at=[residue_time $index]u"
+        }
         foreach bit $bits {
             lappend lines "meas tran level_${index}_$bit find v($bit) at=$at"
         }
@@ -166,7 +168,8 @@ for {set index 0} {$index < [llength $pressures]} {incr index} {
     }
     set code [seacdc::transfer::code_from_bits [lmap bit $bits {set value($bit)}] $value(vdd)]
     lappend codes $code
-    lappend residues [log_value $text level_${index}_residue transfer.log]
+    lappend residues [expr {[log_value $text level_${index}_top transfer.log]
+        - [log_value $text level_${index}_vcmc transfer.log]}]
     puts "code_$pressure = $code"
 }
 
@@ -433,9 +436,9 @@ set channel [open $record w]
 puts $channel "# pressure_kpa code model_code model_value value"
 set difference 0
 foreach pressure $pressures code $codes model_code $model_codes model_value $model_values residue $residues {
-    set value [format %.4f [seacdc::model::unrounded_code $parameters $code $residue]]
-    puts $channel "$pressure $code $model_code $model_value $value"
-    puts "value_$pressure = $value"
+    set unrounded [format %.4f [seacdc::model::unrounded_code $parameters $code $residue]]
+    puts $channel "$pressure $code $model_code $model_value $unrounded"
+    puts "value_$pressure = $unrounded"
     puts "model_code_$pressure = $model_code"
     puts "model_value_$pressure = $model_value"
     set difference [tcl::mathfunc::max $difference [expr {abs($code - $model_code)}]]

@@ -135,15 +135,15 @@ test model-3.3 {missing code fails} -body {
     seacdc::model::read_codes "code 100.0000 15\n" {100 103}
 } -returnCodes error -result {model gave 1 codes for 2 pressures}
 
-test model-3.4 {values beside the codes} {
+test model-3.11 {values beside the codes} {
     seacdc::model::read_values "code 100.0000 15\nvalue 100.0000 15.0612\ncode 103.0000 38\nvalue 103.0000 37.6180\n" {100 103}
 } {15.0612 37.6180}
 
-test model-3.5 {garbled value fails} -body {
+test model-3.12 {garbled value fails} -body {
     seacdc::model::read_values "value 100.0000 15.06x\nvalue 103.0000 37.6\n" {100 103}
 } -returnCodes error -result {model value "15.06x" is not a number}
 
-test model-3.6 {code out of range fails} -body {
+test model-3.13 {code out of range fails} -body {
     seacdc::model::read_codes "code 100.0000 15\ncode 103.0000 256\n" {100 103}
 } -returnCodes error -result {model code "256" is not an integer from 0 to 255}
 
@@ -196,6 +196,19 @@ test model-3.5 {paths through the unit arrays} {
     set devices [seacdc::model::dac_devices [file join $here .. cells dac.spice]]
     list [lrange $devices 0 1] [lrange $devices end-3 end]
 } {{g7 xg7.x0.x0.x0.x0.x0.x0.x0.xc} {half_top xh0.xc half_bottom xh1}}
+
+test model-3.14 {flat extraction, parts from the plates' nets, dummy left out} {
+    seacdc::model::dac_devices [file join $here cases dac_flat.spice]
+} {g7 x12 g6 x3 g5 x4 g4 x5 g3 x6 g2 x7 g1 x8 g0 x9 fixed x10 half_top x11 half_bottom x2}
+
+test model-3.15 {MIM device on the top plate in no part fails} -body {
+    set path [file join [tcltest::temporaryDirectory] dac_stray.spice]
+    set channel [open [file join $here cases dac_flat.spice]]
+    set text [string map {"X0 VSS VSS" "X0 TOP VSS"} [read $channel]]
+    close $channel
+    tcltest::makeFile $text $path
+    seacdc::model::dac_devices $path
+} -returnCodes error -result {MIM device x0 of the dac cell, from top to vss, is in no part}
 
 # Three parts of one and two devices, printed out of order.
 set small_devices {g1 xg1.x0.xc g0 xg0.xc g1 xg1.x1.xc}

@@ -264,56 +264,62 @@ proc seacdc::model::read_values {text pressures} {
 
 # DAC PARTS
 # Every MIM device of the dac cell, as a list of part and instance path below the dac
-# instance. The parts follow the cell: g0 to g7 are the switched groups XG0 to XG7,
-# fixed is the fixed half (XF...), and half_top and half_bottom are the two
-# capacitors of the half unit (XH0 and XH1).
+# instance. A device's part follows from the nets of its plates, so the schematic's
+# unit arrays and a flat extraction with renumbered devices give the same parts: g0 to
+# g7 join TOP to BOT0 to BOT7, fixed joins TOP to BOTF, and half_top (TOP to MID) and
+# half_bottom (MID to BOTH) make the half unit. A device on neither TOP nor MID is a
+# dummy and belongs to no part.
 proc seacdc::model::dac_devices {path} {
     if {[catch {open $path r} channel]} {
         error "cannot read netlist: $channel"
     }
-    set text [read $channel]
+    set text [string map {"\n+" " "} [read $channel]]
     close $channel
     set cell ""
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> name rest]} {
             set cell [string tolower $name]
+            set ports($cell) [lmap word [regexp -all -inline {\S+} [string tolower $rest]] {
+                if {[string first = $word] >= 0} continue
+                set word
+            }]
             set body($cell) {}
         } elseif {[regexp -nocase {^\s*\.ends} $line]} {
             set cell ""
         } elseif {$cell ne "" && [regexp -nocase {^\s*(X\S+)\s+(.*)$} $line -> name rest]} {
-            set words [regexp -all -inline {\S+} [lindex [split $rest \$] 0]]
-            set model ""
-            foreach word $words {
+            set words {}
+            foreach word [regexp -all -inline {\S+} [string tolower [lindex [split $rest \$] 0]]] {
                 if {[string first = $word] < 0} {
-                    set model [string tolower $word]
+                    lappend words $word
                 }
             }
-            lappend body($cell) [string tolower $name] $model
+            lappend body($cell) [list [string tolower $name] [lrange $words 0 end-1] [lindex $words end]]
         }
     }
     if {![info exists body(dac)]} {
         error "no subcircuit dac in $path"
     }
+    set nets [dict create]
+    foreach port $ports(dac) {
+        dict set nets $port $port
+    }
     set devices {}
-    foreach {name model} $body(dac) {
-        set leaves [mim_leaves body $model $name]
-        if {[llength $leaves] == 0} {
-            continue
-        }
-        if {[regexp {^xg([0-7])$} $name -> bit]} {
+    foreach leaf [mim_leaves body ports dac "" $nets] {
+        lassign $leaf device top bottom
+        if {$top eq "top" && [regexp {^bot([0-7])$} $bottom -> bit]} {
             set part g$bit
-        } elseif {[regexp {^xf} $name]} {
+        } elseif {$top eq "top" && $bottom eq "botf"} {
             set part fixed
-        } elseif {$name eq "xh0"} {
+        } elseif {$top eq "top" && $bottom eq "mid"} {
             set part half_top
-        } elseif {$name eq "xh1"} {
+        } elseif {$top eq "mid" && $bottom eq "both"} {
             set part half_bottom
+        } elseif {"top" ni [list $top $bottom] && "mid" ni [list $top $bottom]} {
+            continue
         } else {
-            error "MIM device [lindex $leaves 0] of the dac cell is in no part"
+            error "MIM device $device of the dac cell, from $top to $bottom, is in no part"
         }
-        foreach leaf $leaves {
-            lappend devices $part $leaf
-        }
+        lappend devices $part $device
     }
     foreach part [dac_part_names] {
         if {$part ni [dict keys $devices]} {
@@ -327,18 +333,34 @@ proc seacdc::model::dac_part_names {} {
     return {g0 g1 g2 g3 g4 g5 g6 g7 fixed half_top half_bottom}
 }
 
-# Paths of the MIM devices below one instance of the given subcircuit.
-proc seacdc::model::mim_leaves {bodyName model path} {
-    upvar 1 $bodyName body
-    if {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
-        return [list $path]
-    }
-    if {![info exists body($model)]} {
-        return {}
-    }
+# MIM devices below one instance of a subcircuit, each as its path and the nets of its
+# top and bottom plates at the level where the walk began. Nets inside an instance
+# that are not its ports take the instance path as a prefix, so they never alias.
+proc seacdc::model::mim_leaves {bodyName portsName cell path nets} {
+    upvar 1 $bodyName body $portsName ports
     set leaves {}
-    foreach {name inner} $body($model) {
-        lappend leaves {*}[mim_leaves body $inner $path.$name]
+    foreach device $body($cell) {
+        lassign $device name nodes model
+        set here [string trimleft $path.$name .]
+        set outer [lmap node $nodes {
+            if {[dict exists $nets $node]} {
+                dict get $nets $node
+            } else {
+                string trimleft $path.$node .
+            }
+        }]
+        if {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
+            lappend leaves [list $here {*}[lrange $outer 0 1]]
+        } elseif {[info exists body($model)]} {
+            if {[llength $outer] != [llength $ports($model)]} {
+                error "$here has [llength $outer] nodes for the [llength $ports($model)] ports of $model"
+            }
+            set inner [dict create]
+            foreach port $ports($model) node $outer {
+                dict set inner $port $node
+            }
+            lappend leaves {*}[mim_leaves body ports $model $here $inner]
+        }
     }
     return $leaves
 }
