@@ -1,4 +1,4 @@
-seacdc comparator: offset, resolve time after overload, tail headroom and supply, driven by the DAC on the bias cell's VCMC
+seacdc comparator: offset, resolve time after overload at a quarter code and a sixteenth, tail headroom and supply, driven by the DAC on the bias cell's VCMC
 .include cells/bias.spice
 .include cells/dac.spice
 .include cells/comparator.spice
@@ -9,11 +9,15 @@ seacdc comparator: offset, resolve time after overload, tail headroom and supply
 * (242 from 46 us, 14 from 62 us) and then trial 128, a quarter code to the other side
 * (50 and 66 us). The last sample (78 us, trial 129) sits 1.25 codes below the threshold,
 * and the DAC's VREF is raised 8 mV and lowered again (80 to 280 us) to carry TOP
-* slowly across it both ways.
+* slowly across it both ways. The fine trials repeat the overload pair with trial 128 a
+* sixteenth of a code (a quarter LSB at ten bits) from the threshold: 242 from 292 us
+* and 128 from 296 us, then 14 from 308 us and 128 from 312 us.
 .param tr = 2n
 .param ramp = 8m
 .param vx_up = {vref*(1 - 127.8/512)}
 .param vx_down = {vref*(1 - 127.3/512)}
+.param vx_fine_up = {vref*(1 - 127.6/512)}
+.param vx_fine_down = {vref*(1 - 127.5/512)}
 
 * SUPPLIES AND RESET
 * The comparator has a supply of its own so that its current can be read.
@@ -26,20 +30,24 @@ rreset reset_source rst_n 200
 
 * DAC DRIVE
 * The VX levels are set in the control section from the code step and rounding offset,
-* so that each fine trial is exactly a quarter code from the threshold.
-vvx vx_source 0 pwl(0 0 10u {vref} 38u {vref} 40u {vx_up} 54u {vx_up} 56u {vx_down})
+* so that each trial 128 is exactly its quarter or sixteenth of a code from the threshold.
+vvx vx_source 0 pwl(0 0 10u {vref} 38u {vref} 40u {vx_up} 54u {vx_up} 56u {vx_down}
++ 282u {vx_down} 284u {vx_fine_up} 300u {vx_fine_up} 302u {vx_fine_down})
 rvx vx_source vx 200
 vsample sample_source 0 pwl(0 0 10u {vdd} 30u {vdd} {30u+tr} 0 38u 0 {38u+tr} {vdd} 46u {vdd} {46u+tr} 0
-+ 54u 0 {54u+tr} {vdd} 62u {vdd} {62u+tr} 0 70u 0 {70u+tr} {vdd} 78u {vdd} {78u+tr} 0)
++ 54u 0 {54u+tr} {vdd} 62u {vdd} {62u+tr} 0 70u 0 {70u+tr} {vdd} 78u {vdd} {78u+tr} 0
++ 282u 0 {282u+tr} {vdd} 292u {vdd} {292u+tr} 0 300u 0 {300u+tr} {vdd} 308u {vdd} {308u+tr} 0)
 rsample sample_source sample 200
-vb7 b7_source 0 pwl(0 0 38u 0 {38u+tr} {vdd} 54u {vdd} {54u+tr} 0 66u 0 {66u+tr} {vdd})
-vb6 b6_source 0 pwl(0 0 38u 0 {38u+tr} {vdd} 50u {vdd} {50u+tr} 0)
-vb5 b5_source 0 pwl(0 0 38u 0 {38u+tr} {vdd} 50u {vdd} {50u+tr} 0)
-vb4 b4_source 0 pwl(0 0 38u 0 {38u+tr} {vdd} 50u {vdd} {50u+tr} 0)
-vb3 b3_source 0 pwl(0 0 54u 0 {54u+tr} {vdd} 66u {vdd} {66u+tr} 0)
-vb2 b2_source 0 pwl(0 0 54u 0 {54u+tr} {vdd} 66u {vdd} {66u+tr} 0)
-vb1 b1_source 0 pwl(0 0 38u 0 {38u+tr} {vdd} 50u {vdd} {50u+tr} 0 54u 0 {54u+tr} {vdd} 66u {vdd} {66u+tr} 0)
-vb0 b0_source 0 pwl(0 0 34u 0 {34u+tr} {vdd} 38u {vdd} {38u+tr} 0 70u 0 {70u+tr} {vdd})
+vb7 b7_source 0 pwl(0 0 38u 0 {38u+tr} {vdd} 54u {vdd} {54u+tr} 0 66u 0 {66u+tr} {vdd}
++ 300u {vdd} {300u+tr} 0 312u 0 {312u+tr} {vdd})
+vb6 b6_source 0 pwl(0 0 38u 0 {38u+tr} {vdd} 50u {vdd} {50u+tr} 0 282u 0 {282u+tr} {vdd} 296u {vdd} {296u+tr} 0)
+vb5 b5_source 0 pwl(0 0 38u 0 {38u+tr} {vdd} 50u {vdd} {50u+tr} 0 282u 0 {282u+tr} {vdd} 296u {vdd} {296u+tr} 0)
+vb4 b4_source 0 pwl(0 0 38u 0 {38u+tr} {vdd} 50u {vdd} {50u+tr} 0 282u 0 {282u+tr} {vdd} 296u {vdd} {296u+tr} 0)
+vb3 b3_source 0 pwl(0 0 54u 0 {54u+tr} {vdd} 66u {vdd} {66u+tr} 0 300u 0 {300u+tr} {vdd} 312u {vdd} {312u+tr} 0)
+vb2 b2_source 0 pwl(0 0 54u 0 {54u+tr} {vdd} 66u {vdd} {66u+tr} 0 300u 0 {300u+tr} {vdd} 312u {vdd} {312u+tr} 0)
+vb1 b1_source 0 pwl(0 0 38u 0 {38u+tr} {vdd} 50u {vdd} {50u+tr} 0 54u 0 {54u+tr} {vdd} 66u {vdd} {66u+tr} 0
++ 282u 0 {282u+tr} {vdd} 296u {vdd} {296u+tr} 0 300u 0 {300u+tr} {vdd} 312u {vdd} {312u+tr} 0)
+vb0 b0_source 0 pwl(0 0 34u 0 {34u+tr} {vdd} 38u {vdd} {38u+tr} 0 70u 0 {70u+tr} {vdd} 282u {vdd} {282u+tr} 0)
 rb7 b7_source b7 200
 rb6 b6_source b6 200
 rb5 b5_source b5 200
@@ -73,16 +81,22 @@ let input_code = 512*(vref_sample - vx_sample)/vref_sample
 let rounding_code = (top_zero - vcmc_zero)*1e3/code_mv - input_code
 let vx_up = vref_sample*(1 - (128.25 - rounding_code)/512)
 let vx_down = vref_sample*(1 - (127.75 - rounding_code)/512)
+let vx_fine_up = vref_sample*(1 - (128.0625 - rounding_code)/512)
+let vx_fine_down = vref_sample*(1 - (127.9375 - rounding_code)/512)
 let overdrive_mv = 0.25*code_mv
+let overdrive_fine_mv = 0.25*code_mv/4
 echo "code_mv = $&code_mv"
 echo "rounding_offset_code = $&rounding_code"
 echo "overdrive_mv = $&overdrive_mv"
+echo "overdrive_fine_mv = $&overdrive_fine_mv"
 set rounding = $&rounding_code
 alterparam vx_up = $&vx_up
 alterparam vx_down = $&vx_down
+alterparam vx_fine_up = $&vx_fine_up
+alterparam vx_fine_down = $&vx_fine_down
 reset
 
-tran 20n 280u
+tran 20n 316u
 meas tran supply find v(vdd) at=37u
 let half_level = 0.5*supply
 let high_level = 0.7*supply
@@ -184,6 +198,53 @@ if good & (outlow < $half) & (outpeak > $half) & (outend < $half)
   echo "supply_ua = $&supply_ua"
 else
   echo "error: OUT does not cross VDD/2 both ways while TOP is ramped across VCMC"
+end
+
+* FINE TRIALS
+* The same checks as the quarter-code trials, on the samples taken at 292 and 308 us.
+meas tran vref_fine_up find v(vref) at=291.9u
+meas tran vx_fine_up_sample find v(vx) at=291.9u
+meas tran vref_fine_down find v(vref) at=307.9u
+meas tran vx_fine_down_sample find v(vx) at=307.9u
+let residue_fine_up_code = 512*(vref_fine_up - vx_fine_up_sample)/vref_fine_up + $rounding - 128
+let residue_fine_down_code = 512*(vref_fine_down - vx_fine_down_sample)/vref_fine_down + $rounding - 128
+echo "residue_fine_up_code = $&residue_fine_up_code"
+echo "residue_fine_down_code = $&residue_fine_down_code"
+let fine_good = 1
+if (abs(residue_fine_up_code - 0.0625) > 0.0025) | (abs(residue_fine_down_code + 0.0625) > 0.0025)
+  let fine_good = 0
+  echo "error: the fine trials are not a sixteenth of a code from the threshold"
+end
+meas tran tailmin_fine min tailvds from=292u to=316u
+let tail_vds_fine_mv = tailmin_fine*1e3
+echo "tail_vds_fine_mv = $&tail_vds_fine_mv"
+meas tran lowbefore_fine max v(out) from=295u to=296u
+meas tran highbefore_fine min v(out) from=311u to=312u
+if (lowbefore_fine > $low) | (highbefore_fine < $high)
+  let fine_good = 0
+  echo "error: OUT is not at the opposite level before a fine trial"
+end
+meas tran upmax_fine max v(out) from=296u to=300u
+meas tran downmin_fine min v(out) from=312u to=316u
+let resolve_fine_up_us = $window
+let resolve_fine_down_us = $window
+if upmax_fine > $high
+  meas tran up_fine when v(out)=$high rise=1 from=296u to=300u
+  let resolve_fine_up_us = (up_fine - 296u)*1e6
+else
+  echo "resolve_fine_up: OUT stays below 0.7 VDD for the whole $window us window"
+end
+if downmin_fine < $low
+  meas tran down_fine when v(out)=$low fall=1 from=312u to=316u
+  let resolve_fine_down_us = (down_fine - 312u)*1e6
+else
+  echo "resolve_fine_down: OUT stays above 0.3 VDD for the whole $window us window"
+end
+let resolve_fine_us = max(resolve_fine_up_us, resolve_fine_down_us)
+if fine_good
+  echo "resolve_fine_up_us = $&resolve_fine_up_us"
+  echo "resolve_fine_down_us = $&resolve_fine_down_us"
+  echo "resolve_fine_us = $&resolve_fine_us"
 end
 rusage time
 .endc
