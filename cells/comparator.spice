@@ -13,19 +13,20 @@ XM1 D1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=0.5 as=23.2 ad=23.2 ps=160.5
 XM2 D2 INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ matches XM1
 
 * MIRROR LOAD
-* After a trial of 0.2 V, D2 sits at a rail and must come back through the gate of XM6.
-* A 2/4 unit has a quarter of the gate area of the earlier 4/8, which took the decision
-* on a sixteenth of a code from 3.3 to 1.9 us at ss_rc, 0 C, while keeping W/L and so
-* the Vgs that holds the mirror's noise gm low.
+* After a trial of 0.2 V, D2 sits at a rail and has to come back with the gate of XM6
+* as most of its load. The 2/4 unit has a quarter of the gate area of a 4/8 unit, with
+* the same W/L and so the same high Vgs that keeps the mirror's noise gm low.
 XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ W/L 0.5 for a high Vgs, small gate for speed
 XM4 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches XM3
 
 * SECOND STAGE
 * XM6 repeats the mirror unit and XM7 carries half the tail, so XM6 runs at the mirror's
-* current density and D2 balances without an input offset at every corner.
+* current density and D2 balances close to D1. What offset remains comes from the drain
+* voltages of XM6 and XM7, and it follows XM7 closely (4% less width moved it by about
+* -0.06 mV at ss_rc), so XM7 stays one whole tail unit.
 XM6 OUT2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same unit as XM3
 
 * OUTPUT INVERTER
 XMN OUT OUT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long to limit crossbar current at the trip point
-XMP OUT OUT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice XMN for the weaker PMOS
+XMP OUT OUT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ trip near mid-supply, light load on OUT2
 .ends comparator
