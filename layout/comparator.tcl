@@ -11,10 +11,12 @@ place::begin comparator [file join $out comparator_cells]
 
 # Rows end at the right edge of the input pair, next to the spines, so that the
 # tracks of the small devices stay short.
-set pair_cell [place::mos sky130_fd_pr__pfet_01v8 \
-    [place::grid [expr {[lindex [netlist::size $comparator XM1] 0] / 8}]] [lindex [netlist::size $comparator XM1] 1]]
+set pair_fingers 8
+set pair_patterns {DBAABBAABD DABBAABBAD}
+lassign [netlist::size $comparator XM1] width length
+set pair_cell [place::mos sky130_fd_pr__pfet_01v8 [place::grid [expr {$width / $pair_fingers}]] $length]
 lassign [place::shape $pair_cell bbox] x1 y1 x2 y2
-set pair_width [expr {10 * ($x2 - $x1)}]
+set pair_width [expr {[string length [lindex $pair_patterns 0]] * ($x2 - $x1)}]
 
 # Rows of the fingers of equally sized devices, each device split into the given
 # number of fingers and the rows laid out by letter patterns as in matched_rows.
@@ -38,24 +40,29 @@ proc aligned_rows {devices model names fingers units patterns body y} {
 }
 
 # BIAS MIRROR AND TAIL
-set y [aligned_rows $comparator sky130_fd_pr__pfet_01v8 XMB 2 {A {IB VDD IB}} AA VDD 0]
+set fingers [expr {int(ceil([lindex [netlist::size $comparator XMB] 0] / 13.0 - 1e-9))}]
+set y [aligned_rows $comparator sky130_fd_pr__pfet_01v8 XMB $fingers {A {IB VDD IB}} \
+    [string repeat A $fingers] VDD 0]
 set tails [netlist::matching $comparator XMT*]
 set y [aligned_rows $comparator sky130_fd_pr__pfet_01v8 $tails 1 {A {IB VDD TAIL}} \
     [string repeat A [llength $tails]] VDD $y]
 
 # OUTPUT STAGE
-# Four rows below the input pair. OUT and OUT2 swing rail to rail, and any charge
-# that they couple onto the floating DAC top plate stays there as hysteresis.
+# Below the second stage and the mirror, away from the input pair. OUT and OUT2 swing
+# rail to rail, and any charge that they couple onto the floating DAC top plate stays
+# there as hysteresis.
 set y [aligned_rows $comparator sky130_fd_pr__nfet_01v8 XMN 1 {A {OUT2 VSS OUT}} A VSS $y]
 set y [aligned_rows $comparator sky130_fd_pr__pfet_01v8 XMP 1 {A {OUT2 VDD OUT}} A VDD $y]
-set y [aligned_rows $comparator sky130_fd_pr__pfet_01v8 [netlist::matching $comparator XM7*] 1 {A {IB VDD OUT2}} [string repeat A [llength [netlist::matching $comparator XM7*]]] VDD $y]
+set loads [netlist::matching $comparator XM7*]
+set y [aligned_rows $comparator sky130_fd_pr__pfet_01v8 $loads 1 {A {IB VDD OUT2}} \
+    [string repeat A [llength $loads]] VDD $y]
 
 # XM6 is drawn from the mirror's own finger, so that it keeps the mirror's current
 # density on silicon as well as in the netlist. It sits just below the mirror to keep
 # D2, the slowest node, short.
 set mirror_fingers 2
 set y [aligned_rows $comparator sky130_fd_pr__nfet_01v8 {XM3 XM6} $mirror_fingers \
-    {A {D2 VSS OUT2} D {VSS VSS VSS}} DAAD VSS $y]
+    {A {D2 VSS OUT2} D {VSS VSS VSS}} D[string repeat A $mirror_fingers]D VSS $y]
 
 # MIRROR LOAD
 # Two fingers each, common centroid across two rows, a dummy at each end. The upper
@@ -78,7 +85,7 @@ set pair_units {
     B {INN TAIL D2}
     D {TAIL TAIL TAIL}
 }
-set y [place::matched_rows $comparator sky130_fd_pr__pfet_01v8 XM1 XM2 8 $pair_units {DBAABBAABD DABBAABBAD} TAIL $y]
+set y [place::matched_rows $comparator sky130_fd_pr__pfet_01v8 XM1 XM2 $pair_fingers $pair_units $pair_patterns TAIL $y]
 
 # SPINES
 # INP is the first spine, so its tracks pass under no other spine, and it spans only
