@@ -266,7 +266,15 @@ Its parameters are read as plusargs. With none it is the ideal converter, round(
 | Model's converter step against the block run's, mV | 0.021 | 0.010 | -0.004 |
 | model_diff_lsb | 0 | 1 | 1 |
 
-At ss the model differs by one code at 124 kPa (195 on transistors, 196 in the model), and at ff at 103 and 124 kPa (38 and 196 on transistors, 37 and 195 in the model). The code edges at these pressures were not examined for this build.
+The transfer bench prints, beside each code, the model's held sample as a code before rounding (model_value) and the same for the transistors (value). The latter comes from the top plate against VCMC 50 ns before the SAR takes the LSB, when the trial holds the code with bit 0 set, converted with the model's DAC weights and trip point. Where the two codes differ, both values lie within 0.15 LSB of a rounding edge. In `signoff sim signoff/seacdc.toml transfer --corner ss` and `--corner ff` on commit a9ad22c (converter and difference amplifier extracted, DAC, comparator and bias on their schematics):
+
+| Corner, pressure | Code, transistors | Value, transistors | Code, model | Value, model |
+|---|---|---|---|---|
+| ss, 124 kPa | 195 | 195.506 | 196 | 195.503 |
+| ff, 103 kPa | 38 | 37.636 | 37 | 37.489 |
+| ff, 124 kPa | 196 | 195.540 | 195 | 195.468 |
+
+Over the eleven pressures the model reads 0.147 LSB below the transistors at 100 kPa and 0.023 LSB above them at 130 kPa at ss, and 0.189 and 0.050 LSB below at ff. That is an offset and a gain term of under 0.2 LSB, below the 0.3 LSB at which the model would need mending. Its shape matches the VX to SUM coupling of the drawn difference amplifier, which the model leaves out (0.13 LSB at zero input, falling to 0.05 LSB at 130 kPa, see Offset budget). This was not confirmed by a run without the coupling. The ss run's value of 195.506 against a code of 195 shows that the read-out of the transistors' value is good to about 0.01 LSB.
 
 ## Logic
 
