@@ -204,17 +204,4 @@ XCCC3 VCMC VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCMC's 10.
 XCCC4 VCMC VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCMC's 10.06 pF
 XCCC5 VCMC VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCMC's 10.06 pF
 
-* WIRE LOADS
-CW1 VN VSS 20f
-CW2 VP VSS 15f
-CW3 RS VSS 5f
-CW4 X VSS 5f
-CW5 FAST VSS 20f
-CW6 VCM VSS 30f
-CW7 VCMC VSS 20f
-CW8 IB_CVC VSS 20f
-CW9 IB_SCA VSS 20f
-CW10 IB_CMP VSS 10f
-CW11 CMFA VSS 10f
-CW12 CCFA VSS 10f
 .ends bias
