@@ -25,6 +25,20 @@ cvcmc_load vcmc 0 4.3p
 
 xbias vdd 0 vref rst_n vcm vcmc ib_cvc ib_sca ib_cmp bias
 
+* START-UP BRANCH COPIES
+* An extracted netlist has its devices renumbered, so XMS3 and XM1 cannot be probed by
+* name. A copy of each, outside the cell, takes its terminal voltages from the labelled
+* nets X, VP and VN through controlled sources that draw nothing from the cell, so at
+* any corner it carries the current of the device that it copies. Keep each copy's size
+* that of its device in cells/bias.spice.
+estart_gate start_gate 0 xbias.x 0 1
+estart_drain start_drive 0 xbias.vp 0 1
+vstart start_drive start_drain 0
+XMS3_COPY start_drain start_gate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+ecore core_drive 0 xbias.vn 0 1
+vcore core_drive core_drain 0
+XM1_COPY core_drain core_drain 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
 * Gear integration, because the current of a 0 V source can ring from step to
 * step under the trapezoidal rule and would then read as a late start.
 .options method=gear
@@ -32,7 +46,7 @@ xbias vdd 0 vref rst_n vcm vcmc ib_cvc ib_sca ib_cmp bias
 .control
 set num_threads=1
 save i(vsense) i(vsupply) i(vvref) v(vcm) v(vcmc)
-save @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+save i(vstart) i(vcore)
 tran 20n 120u
 
 * START-UP TIME
@@ -87,19 +101,27 @@ echo "ivref_ua = $&ivref_ua"
 echo "iref_ua = $&iref_ua"
 
 * START-UP BRANCH
-* XMS3's drain current against the reference current in XM1, once started. A start-up
-* device left partly on still settles, so only this figure shows it.
+* XMS3's current against the reference current in XM1, once started. A start-up
+* device left partly on still settles, so only this figure shows it. The copy of XM1
+* must agree with the client mirror, which carries twice its current.
 let istart = 1
 let icore = -1
-meas tran istart avg @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id] from=100u to=120u
-meas tran icore avg @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] from=100u to=120u
+meas tran istart avg i(vstart) from=100u to=120u
+meas tran icore avg i(vcore) from=100u to=120u
 if istart ge 1
-  echo "error: start-up current in XMS3 not measured"
+  echo "error: start-up current in the copy of XMS3 not measured"
 end
 if icore lt 1e-7
-  echo "error: reference current in XM1 not measured or below 0.1 uA"
+  echo "error: reference current in the copy of XM1 not measured or below 0.1 uA"
 end
-if istart lt 1 and icore ge 1e-7
+let mirror_error = 1
+if final ge 1e-6
+  let mirror_error = abs(2*icore - final)/final
+end
+if mirror_error gt 0.05
+  echo "error: the copy of XM1 carries $&icore A against half of the client's $&final A"
+end
+if istart lt 1 and icore ge 1e-7 and mirror_error le 0.05
   let startup_branch_pct = 100*abs(istart)/icore
   echo "startup_branch_pct = $&startup_branch_pct"
 end
