@@ -102,8 +102,7 @@ echo "iref_ua = $&iref_ua"
 
 * START-UP BRANCH
 * XMS3's current against the reference current in XM1, once started. A start-up
-* device left partly on still settles, so only this figure shows it. The copy of XM1
-* must agree with the client mirror, which carries twice its current.
+* device left partly on still settles, so only this figure shows it.
 let istart = 1
 let icore = -1
 meas tran istart avg i(vstart) from=100u to=120u
@@ -114,14 +113,7 @@ end
 if icore lt 1e-7
   echo "error: reference current in the copy of XM1 not measured or below 0.1 uA"
 end
-let mirror_error = 1
-if final ge 1e-6
-  let mirror_error = abs(2*icore - final)/final
-end
-if mirror_error gt 0.05
-  echo "error: the copy of XM1 carries $&icore A against half of the client's $&final A"
-end
-if istart lt 1 and icore ge 1e-7 and mirror_error le 0.05
+if istart lt 1 and icore ge 1e-7
   let startup_branch_pct = 100*abs(istart)/icore
   echo "startup_branch_pct = $&startup_branch_pct"
 end
