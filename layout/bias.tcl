@@ -112,7 +112,7 @@ set inner {}
 foreach net {VN VP RS X SU FAST CMFA CMFB CCFA CCFB} {
     lappend inner $net $net
 }
-foreach {name device} [dict get $bias] {
+dict for {name device} $bias {
     foreach net [lrange [dict get $device nodes] 0 1] {
         if {[regexp {^C[MC][TB][0-9]+$} $net] && ![dict exists $inner $net]} {
             lappend inner $net $net
