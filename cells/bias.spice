@@ -181,6 +181,9 @@ XCCM118 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201
 XCCM119 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 $ 1.676 pF of VCM's 201.1 pF
 
 * VCMC DIVIDER
+* Kept at 28 kohm although it draws 6 uA from VREF. At twice the resistance the
+* comparator's kick on VCMC (about 4 mV) decays more slowly, and a quarter-code
+* decision at ss takes 2.44 us instead of 1.75 us.
 XRCCT0 VREF CCT1 VSS sky130_fd_pr__res_high_po w=0.69 l=78 $ 3 of 4 units, 6 uA for 28 kohm at VCMC
 XRCCT1 CCT1 CCT2 VSS sky130_fd_pr__res_high_po w=0.69 l=78 $ unit
 XRCCT2 CCT2 VCMC VSS sky130_fd_pr__res_high_po w=0.69 l=78 $ unit
