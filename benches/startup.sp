@@ -29,8 +29,9 @@ xbias vdd 0 vref rst_n vcm vcmc ib_cvc ib_sca ib_cmp bias
 * An extracted netlist has its devices renumbered, so XMS3 and XM1 cannot be probed by
 * name. A copy of each, outside the cell, takes its terminal voltages from the labelled
 * nets X, VP and VN through controlled sources that draw nothing from the cell, so at
-* any corner it carries the current of the device that it copies. Keep each copy's size
-* that of its device in cells/bias.spice.
+* every corner it carries the current of the device that it copies. Mismatch would set
+* the two apart, and the start-up rows sample none. Keep each copy's size that of its
+* device in cells/bias.spice.
 estart_gate start_gate 0 xbias.x 0 1
 estart_drain start_drive 0 xbias.vp 0 1
 vstart start_drive start_drain 0
