@@ -126,6 +126,19 @@ The switch now sits at the right end of the last row, beside the spines, so the 
 ### Layout fault refused by the screened extraction
 With the converter on its screened extraction, the PHI2 cut in the layout script alone made signoff stop the settling bench, because `extracted` must match the schematic ("build/layout/cvc_screened.spice is not an extraction of this cell"), and the fault counted as not caught. The patch now cuts both switches in cells/cvc.spice and layout/cvc.tcl alike. On a patched copy, settling at ss misses at 11020 mV.
 
+### Comparator too slow for a quarter LSB of ten bits
+Row comparator_fine asks for a decision 0.108 mV past the threshold within 3 us after a trial that left 0.2 V of the other sign. The comparator that served the 8-bit rows took 3.27 us at ss_rc and 0 C on its schematic. After the large trial D2 sits at a rail and returns slowly, because XM6's 32 um2 gate was most of its load, and the decision also waits about 1.3 us for the VCMC kick to decay. The mirror and XM6 went from 4/8 to 2/4 um (the same W/L, a quarter of the gate), which gave 1.85 us on the schematic.
+
+Drawn, it took 2.52 us, because D2 carries about 58 fF along the pair's own drain metal. Aligning the small rows to the spines and shortening the inverter's PMOS to l = 2 um brought it to 2.39 us at ss_rc, 0 C (`signoff run signoff/comparator.toml`).
+
+More current was tried twice and kept out. Three tail units with a wider XM7 gave 0.20 mV of offset at ss_rc, 85 C and a fine trial that never resolved, and six smaller tail units did the same at 0.13 mV, because the offset follows the balance of the second stage's current. A trimmed XM7 (11.5 um) moved the offset to -0.085 mV and took 3.03 us at ss_rc, 85 C. XM7 stays one whole tail unit. A four-finger pair saved 2 fF on D2 for 13% more area and was reverted.
+
+### Start-up glitch in the first drawn bias
+On the first drawn bias, t_start read 21.0 us at ss on the extraction. X's track ran beside the RST_N track of the reset inverter's row and its spine beside FAST's, which coupled about 1.6 and 1.0 fF into X. At release the kick reached VN through XMS2's gate and moved the reference current by 2.1%, outside the 2% band. The start-up rows now sit above the switches, and the RST_N and FAST spines come first with VSS beside them, so the kick moves the current by 0.37% and t_start reads 8.70 us at worst.
+
+### Device probes on an extraction
+The start-up bench read the branch current through `@m.xbias.xms3...[id]`, and signoff renumbers the devices of an extraction, so the figure failed on the drawn bias. The bench now holds a copy of XMS3 and of XM1 outside the cell, driven from the labelled nets X, VP and VN through controlled sources that draw nothing from it, and takes their ratio. On the schematic at tt the copy of XM1 carries 2.5013 uA, the same as the probe. The copy of XMS3 reads its drain terminal, junction leakage included, so it gives 7.6e-13 A where the probe gave 4.5e-14 A. The copies' sizes are written in the bench and must follow cells/bias.spice. A first version also checked the XM1 copy against a client mirror, and under the stuck start-up fault the clients leave saturation, so that check voided every run instead of failing the figure. It was removed.
+
 ### Tool traps in the flow bench
 - In OpenROAD 26Q2, `sta::max_fanout_violation_count` crashes with signal 11 when no limit report has run in the session. benches/flow.tcl runs `report_check_types -max_slew -max_capacitance -max_fanout -violators` first.
 - When detailed routing is clean, 5_route_drc.rpt is empty, so an empty file cannot tell a clean route from a missing one. The bench counts the DRC markers stored in 6_final.odb and fails when the marker list is absent.
