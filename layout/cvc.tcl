@@ -4,6 +4,106 @@ source [file join $root layout place.tcl]
 
 set out [place::output_folder $root]
 
+# Cf and Cref share one array of the unit with a ring of dummies whose plates are
+# both on SENSE. Top plates (SENSE) are joined by met4 over each column. Bottom
+# plates go sideways in met3 to a track beside the column: Cf to the right and
+# down to VCV, Cref to the left and up to PLATE. A track keeps 1.15 um from the
+# plates of other nets (capm.11). Returns the top of the array.
+proc place::cap_array {devices x0 y0} {
+    set feedback [netlist::matching $devices XCF*]
+    set reference [lsearch -all -inline -not [netlist::matching $devices XCR*] XCRT]
+    if {[llength $feedback] != 10 || [llength $reference] != 56} {
+        error "array is drawn for 10 Cf and 56 Cref units, netlist has [llength $feedback] and [llength $reference]"
+    }
+    lassign [netlist::size $devices [lindex $feedback 0]] width length
+    set cell [mim $width $length]
+    lassign [lindex [shape $cell metal3] 0] lx1 ly1 lx2 ly2
+    set fours [lsort -real -index 0 [shape $cell metal4]]
+    lassign [lindex $fours 0] px1 py1 px2 py2
+    lassign [lindex $fours 1] sx1 sy1 sx2 sy2
+
+    # Cf positions in the 6 x 11 active array, symmetric about both axes
+    set rows 6
+    set columns 11
+    set feedback_units {1 1  1 9  4 1  4 9  2 4  2 6  3 4  3 6  1 5  4 5}
+    set pitch_x [expr {$lx2 - $lx1 + 3.6}]
+    set pitch_y [expr {$ly2 - $ly1 + 1.2}]
+    set bus_low [expr {$y0 + 0.25}]
+
+    set strap_half 1.5
+    set column_low {}
+    set vcv_top [dict create]
+    set plate_bottom [dict create]
+    for {set r 0} {$r < $rows + 2} {incr r} {
+        for {set c 0} {$c < $columns + 2} {incr c} {
+            set ox [grid [expr {$x0 + 1.0 + $c * $pitch_x - $lx1}]]
+            set oy [grid [expr {$y0 + 2.5 + $r * $pitch_y - $ly1}]]
+            instance $cell $ox $oy
+            set dummy [expr {$r == 0 || $c == 0 || $r == $rows + 1 || $c == $columns + 1}]
+            if {$dummy} {
+                rect m4 [expr {$ox + $px2 - 0.1}] [expr {$oy - 1.0}] [expr {$ox + $sx1 + 0.1}] [expr {$oy + 1.0}]
+                continue
+            }
+            set is_feedback 0
+            foreach {fr fc} $feedback_units {
+                if {$fr == $r - 1 && $fc == $c - 1} {set is_feedback 1}
+            }
+            if {$is_feedback} {
+                set track [expr {$ox + $lx2 + 1.15}]
+                rect m3 [expr {$ox + $lx2 - 0.1}] [expr {$oy - 1.0}] [expr {$track + 0.5}] [expr {$oy + 1.0}]
+                dict set vcv_top $c [expr {max([dict exists $vcv_top $c] ? [dict get $vcv_top $c] : -1e9, $oy + 1.0)}]
+            } else {
+                set track [expr {$ox + $lx1 - 1.65}]
+                rect m3 $track [expr {$oy - 1.0}] [expr {$ox + $lx1 + 0.1}] [expr {$oy + 1.0}]
+                dict set plate_bottom $c [expr {min([dict exists $plate_bottom $c] ? [dict get $plate_bottom $c] : 1e9, $oy - 1.0)}]
+            }
+        }
+    }
+    set array_top [expr {$y0 + 2.5 + ($rows + 1) * $pitch_y + ($ly2 - $ly1)}]
+    set plate_bus [expr {$array_top + 1.25}]
+
+    # Trim unit of Cref above the PLATE bus in the middle column
+    set trim_cell [mim {*}[netlist::size $devices XCRT]]
+    lassign [lindex [shape $trim_cell metal3] 0] tx1 ty1 tx2 ty2
+    set middle [expr {($columns + 1) / 2}]
+    set middle_x [grid [expr {$x0 + 1.0 + $middle * $pitch_x - $lx1}]]
+    set trim_y [grid [expr {$plate_bus + 0.5 - $ty1}]]
+    instance $trim_cell $middle_x $trim_y
+    set trim_top [expr {$trim_y + $ty2}]
+    set sense_bus [expr {$trim_top + 1.5}]
+
+    # Tracks and buses
+    set first_x [expr {$x0 + 1.0 - $lx1}]
+    set last_x [expr {$x0 + 1.0 + ($columns + 1) * $pitch_x - $lx1}]
+    dict for {c top} $vcv_top {
+        set ox [expr {$x0 + 1.0 + $c * $pitch_x - $lx1}]
+        set track [expr {$ox + $lx2 + 1.15}]
+        rect m3 $track $bus_low [expr {$track + 0.5}] $top
+    }
+    dict for {c bottom} $plate_bottom {
+        set ox [expr {$x0 + 1.0 + $c * $pitch_x - $lx1}]
+        set track [expr {$ox + $lx1 - 1.65}]
+        rect m3 $track $bottom [expr {$track + 0.5}] [expr {$plate_bus + 1.0}]
+    }
+    set last_active [expr {$x0 + 1.0 + $columns * $pitch_x - $lx1}]
+    rect m3 [expr {$x0 - 1.5}] $bus_low [expr {$last_active + $lx2 + 1.65}] [expr {$bus_low + 1.0}]
+    rect m3 [expr {$x0 - 1.5}] $plate_bus [expr {$last_active + $lx1 - 1.15}] [expr {$plate_bus + 1.0}]
+    set centre [expr {($px1 + $px2) / 2.0}]
+    for {set c 0} {$c < $columns + 2} {incr c} {
+        set ox [expr {$x0 + 1.0 + $c * $pitch_x - $lx1}]
+        set oy [expr {$y0 + 2.5 - $ly1}]
+        rect m4 [expr {$ox + $centre - $strap_half}] [expr {$oy + $py1}] \
+            [expr {$ox + $centre + $strap_half}] [expr {$sense_bus + 1.0}]
+    }
+    rect m4 [expr {$x0 - 1.5}] $sense_bus [expr {$last_x + $centre + $strap_half}] [expr {$sense_bus + 1.0}]
+
+    drop VCV [expr {$x0 - 1.0}] [expr {$bus_low + 0.5}] m3
+    drop PLATE [expr {$x0 - 1.0}] [expr {$plate_bus + 0.5}] m3
+    drop SENSE [expr {$x0 - 1.0}] [expr {$sense_bus + 0.5}] m4
+    return [expr {$sense_bus + 1.0}]
+}
+
+
 set cvc [netlist::read [file join $root cells cvc.spice]]
 set opamp [netlist::read [file join $root cells opamp.spice]]
 

@@ -4,6 +4,166 @@ source [file join $root layout place.tcl]
 
 set out [place::output_folder $root]
 
+# Columns of two unit groups (letters A and B) in two rows, mirrored about the
+# centre column so that both groups share one centroid, and alternating where the
+# counts allow. Each column holds two units of one group.
+proc place::interleave {first second} {
+    foreach count [list $first $second] {
+        if {![string is integer -strict $count] || $count <= 0 || $count % 2} {
+            error "unit counts must be even and positive, got $first and $second"
+        }
+    }
+    set columns [expr {($first + $second) / 2}]
+    set pairs [dict create A [expr {$first / 2}] B [expr {$second / 2}]]
+    set centre ""
+    if {$columns % 2} {
+        set centre [expr {[dict get $pairs A] % 2 ? "A" : "B"}]
+        dict incr pairs $centre -1
+    } elseif {[dict get $pairs A] % 2} {
+        error "no common centroid for $first and $second units in two rows"
+    }
+    dict set pairs A [expr {[dict get $pairs A] / 2}]
+    dict set pairs B [expr {[dict get $pairs B] / 2}]
+
+    # Outward from the centre
+    set half {}
+    set next A
+    while {[dict get $pairs A] + [dict get $pairs B] > 0} {
+        if {[dict get $pairs $next] == 0} {
+            set next [expr {$next eq "A" ? "B" : "A"}]
+        }
+        lappend half $next
+        dict incr pairs $next -1
+        set next [expr {$next eq "A" ? "B" : "A"}]
+    }
+    set row [join [concat [lreverse $half] $centre $half] ""]
+    return [list $row $row]
+}
+
+# Two groups of MIM units interleaved in one array inside a ring of dummies, whose
+# plates are both on the top-plate net. Each group is {glob net}, with units of one
+# size; the groups may differ, and every unit sits centred in a slot of the largest.
+# Top plates are joined by met4 over each column. Bottom plates go sideways in met3
+# to a track beside the slot: the first group's to the right and down to a bus below,
+# the second group's to the left and up to a bus above. Returns the top of the array.
+proc place::interleaved_array {devices top_net first second x0 y0} {
+    set cells [dict create]
+    set nets [dict create]
+    set counts {}
+    foreach letter {A B} group [list $first $second] {
+        lassign $group glob net
+        set names [netlist::matching $devices $glob]
+        if {[llength $names] == 0} {
+            error "no unit matches $glob"
+        }
+        set size [netlist::size $devices [lindex $names 0]]
+        foreach name $names {
+            if {[netlist::size $devices $name] ne $size} {
+                error "$name differs from [lindex $names 0]"
+            }
+        }
+        dict set cells $letter [mim {*}$size]
+        dict set nets $letter $net
+        lappend counts [llength $names]
+    }
+    set pattern [interleave {*}$counts]
+    set rows [llength $pattern]
+    set columns [string length [lindex $pattern 0]]
+
+    # Slot of the largest unit, which also serves as the dummy
+    set slot_width 0
+    set slot_height 0
+    dict for {letter cell} $cells {
+        lassign [lindex [shape $cell metal3] 0] lx1 ly1 lx2 ly2
+        set slot_width [expr {max($slot_width, $lx2 - $lx1)}]
+        set slot_height [expr {max($slot_height, $ly2 - $ly1)}]
+    }
+    set dummy ""
+    dict for {letter cell} $cells {
+        lassign [lindex [shape $cell metal3] 0] lx1 ly1 lx2 ly2
+        if {$lx2 - $lx1 == $slot_width && $ly2 - $ly1 == $slot_height} {
+            set dummy $cell
+        }
+    }
+    if {$dummy eq ""} {
+        error "neither unit is the largest in both directions"
+    }
+    set pitch_x [expr {$slot_width + 3.6}]
+    set pitch_y [expr {$slot_height + 1.2}]
+    set bus_low [expr {$y0 + 0.25}]
+    set array_top [expr {$y0 + 2.5 + ($rows + 1) * $pitch_y + $slot_height}]
+    set up_bus [expr {$array_top + 1.25}]
+    set top_bus [expr {$up_bus + 2.5}]
+
+    set down_top [dict create]
+    set up_bottom [dict create]
+    set strap_x [dict create]
+    set strap_bottom [dict create]
+    for {set r 0} {$r < $rows + 2} {incr r} {
+        for {set c 0} {$c < $columns + 2} {incr c} {
+            set slot_left [expr {$x0 + 1.0 + $c * $pitch_x}]
+            set slot_bottom [expr {$y0 + 2.5 + $r * $pitch_y}]
+            set ring [expr {$r == 0 || $c == 0 || $r == $rows + 1 || $c == $columns + 1}]
+            if {$ring} {
+                set letter ""
+                set cell $dummy
+            } else {
+                set letter [string index [lindex $pattern [expr {$r - 1}]] [expr {$c - 1}]]
+                set cell [dict get $cells $letter]
+            }
+            lassign [lindex [shape $cell metal3] 0] lx1 ly1 lx2 ly2
+            set fours [lsort -real -index 0 [shape $cell metal4]]
+            lassign [lindex $fours 0] px1 py1 px2 py2
+            lassign [lindex $fours 1] sx1 sy1 sx2 sy2
+            set ox [grid [expr {$slot_left + ($slot_width - $lx1 - $lx2) / 2.0}]]
+            set oy [grid [expr {$slot_bottom + ($slot_height - $ly1 - $ly2) / 2.0}]]
+            instance $cell $ox $oy
+            if {$r == 0} {
+                dict set strap_bottom $c [expr {$oy + $py1}]
+            }
+            if {$letter ne "" || ![dict exists $strap_x $c]} {
+                dict set strap_x $c [expr {$ox + ($px1 + $px2) / 2.0}]
+            }
+            if {$letter eq ""} {
+                rect m4 [expr {$ox + $px2 - 0.1}] [expr {$oy - 1.0}] [expr {$ox + $sx1 + 0.1}] [expr {$oy + 1.0}]
+            } elseif {$letter eq "A"} {
+                set track [expr {$slot_left + $slot_width + 1.15}]
+                rect m3 [expr {$ox + $lx2 - 0.1}] [expr {$oy - 1.0}] [expr {$track + 0.5}] [expr {$oy + 1.0}]
+                dict set down_top $c [expr {$oy + 1.0}]
+            } else {
+                set track [expr {$slot_left - 1.65}]
+                rect m3 $track [expr {$oy - 1.0}] [expr {$ox + $lx1 + 0.1}] [expr {$oy + 1.0}]
+                if {![dict exists $up_bottom $c]} {
+                    dict set up_bottom $c [expr {$oy - 1.0}]
+                }
+            }
+        }
+    }
+
+    # Tracks and buses
+    dict for {c top} $down_top {
+        set track [expr {$x0 + 1.0 + $c * $pitch_x + $slot_width + 1.15}]
+        rect m3 $track $bus_low [expr {$track + 0.5}] $top
+    }
+    dict for {c bottom} $up_bottom {
+        set track [expr {$x0 + 1.0 + $c * $pitch_x - 1.65}]
+        rect m3 $track $bottom [expr {$track + 0.5}] [expr {$up_bus + 1.0}]
+    }
+    set last_active [expr {$x0 + 1.0 + $columns * $pitch_x}]
+    rect m3 [expr {$x0 - 1.5}] $bus_low [expr {$last_active + $slot_width + 1.65}] [expr {$bus_low + 1.0}]
+    rect m3 [expr {$x0 - 1.5}] $up_bus [expr {$last_active - 1.15}] [expr {$up_bus + 1.0}]
+    dict for {c x} $strap_x {
+        rect m4 [expr {$x - 1.5}] [dict get $strap_bottom $c] [expr {$x + 1.5}] [expr {$top_bus + 1.0}]
+    }
+    rect m4 [expr {$x0 - 1.5}] $top_bus [expr {[dict get $strap_x [expr {$columns + 1}]] + 1.5}] [expr {$top_bus + 1.0}]
+
+    drop [dict get $nets A] [expr {$x0 - 1.0}] [expr {$bus_low + 0.5}] m3
+    drop [dict get $nets B] [expr {$x0 - 1.0}] [expr {$up_bus + 0.5}] m3
+    drop $top_net [expr {$x0 - 1.0}] [expr {$top_bus + 0.5}] m4
+    return [expr {$top_bus + 1.0}]
+}
+
+
 set sca [netlist::read [file join $root cells sca.spice]]
 set opamp [netlist::read [file join $root cells opamp.spice]]
 

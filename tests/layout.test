@@ -5,6 +5,29 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. layout netlist.tcl]
 source [file join $here .. layout place.tcl]
 
+# A block's own procedures are read out of its layout script, whose other commands
+# need Magic.
+proc load_procedures {script names} {
+    set channel [open [file join $::here .. layout $script]]
+    set text [read $channel]
+    close $channel
+    foreach name $names {
+        set start [string first "\nproc $name " $text]
+        if {$start < 0} {
+            error "no procedure $name in $script"
+        }
+        set end [string first \n $text [expr {$start + 1}]]
+        while {$end >= 0 && ![info complete [string range $text $start $end]]} {
+            set end [string first \n $text [expr {$end + 1}]]
+        }
+        if {$end < 0} {
+            error "procedure $name in $script does not end"
+        }
+        uplevel #0 [string range $text $start $end]
+    }
+}
+load_procedures sca.tcl {place::interleave place::interleaved_array}
+
 proc case {name} {
     return [file join $::here cases $name]
 }
