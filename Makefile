@@ -17,7 +17,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(addprefix $(bench):,$(CRO
 CTRL_V := build/ctrl/ctrl.v
 CTRL_VVP := build/cosim/ctrl.vvp
 CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-LAYOUT_GDS := build/layout/cvc.gds build/layout/sca.gds
+LAYOUT_GDS := build/layout/cvc.gds build/layout/sca.gds build/layout/dac.gds
 LAYOUT_SOURCES := layout/place.tcl layout/netlist.tcl cells/opamp.spice
 SCREENED := build/layout/cvc_screened.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -49,6 +49,7 @@ layout: $(LAYOUT_GDS) $(SCREENED)
 # Magic exits 0 after a script error, so the GDS, written last, is the test of success.
 build/layout/cvc.gds: layout/cvc.tcl cells/cvc.spice
 build/layout/sca.gds: layout/sca.tcl cells/sca.spice
+build/layout/dac.gds: layout/dac.tcl cells/dac.spice
 $(LAYOUT_GDS): build/layout/%.gds: $(LAYOUT_SOURCES)
 	rm -rf build/layout/$*_cells $@ build/layout/$*.log
 	mkdir -p build/layout
@@ -64,6 +65,7 @@ $(SCREENED): build/layout/cvc.gds layout/screened.tcl
 layout-picture: $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/picture.py build/layout/cvc.gds doc/cvc_layout.png
 	$(PYTHON_EXE) layout/picture.py build/layout/sca.gds doc/sca_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/dac.gds doc/dac_layout.png
 
 # Bench sensor at 100 and 130 kPa, whole circuit on transistors
 convert: views

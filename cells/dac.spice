@@ -58,7 +58,6 @@ XGP2 GG BB GP VREF sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=
 XGN1 GG CONV_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR pull-down, minimum
 XGN2 GG BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ NOR pull-down, minimum
 
-CW1 BOT VSS 5f
 .ends dac_switch
 
 .subckt dac VX VREF VCMC TOP SAMPLE B7 B6 B5 B4 B3 B2 B1 B0 VDD VSS
@@ -78,6 +77,11 @@ XG0 TOP BOT0 dac_u1
 XF0 TOP BOTF dac_u128
 XF1 TOP BOTF dac_u128
 XFD TOP BOTF dac_u1
+
+* DUMMY RING
+* One ring of units around the array, both plates on VSS
+XRING0 VSS VSS dac_u64
+XRING1 VSS VSS dac_u32
 
 * HALF UNIT
 * A unit in series with a larger capacitor samples ground and goes to VREF, which adds
@@ -132,10 +136,6 @@ XD3N D2B D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.
 XD3P D2B D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ long channel delay
 XD4N D2 D2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long channel delay
 XD4P D2 D2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ long channel delay
-CD1 D1B VSS 5f
-CD2 D1 VSS 5f
-CD3 D2B VSS 5f
-CD4 D2 VSS 5f
 
 * VXON from D1, buffered for eight transmission gates
 XV1N VXB D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ buffer stage
@@ -153,12 +153,4 @@ XC2N CONV D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 p
 XC3N CONV_B CONV VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives ten switch gates and 20 fF of wire
 XC3P CONV_B CONV VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives ten switch gates and 20 fF of wire
 
-* WIRE LOADS
-CW1 TOP VSS 50f
-CW2 VXON VSS 20f
-CW3 VXON_B VSS 20f
-CW4 CONV VSS 20f
-CW5 CONV_B VSS 20f
-CW6 BOTF VSS 10f
-CW7 MID VSS 2f
 .ends dac

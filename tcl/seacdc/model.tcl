@@ -221,7 +221,8 @@ proc seacdc::model::read_codes {text pressures} {
 # Every MIM device of the dac cell, as a list of part and instance path below the dac
 # instance. The parts follow the cell: g0 to g7 are the switched groups XG0 to XG7,
 # fixed is the fixed half (XF...), and half_top and half_bottom are the two
-# capacitors of the half unit (XH0 and XH1).
+# capacitors of the half unit (XH0 and XH1). The dummy ring (XRING...) has both
+# plates on VSS and is left out.
 proc seacdc::model::dac_devices {path} {
     if {[catch {open $path r} channel]} {
         error "cannot read netlist: $channel"
@@ -252,7 +253,7 @@ proc seacdc::model::dac_devices {path} {
     set devices {}
     foreach {name model} $body(dac) {
         set leaves [mim_leaves body $model $name]
-        if {[llength $leaves] == 0} {
+        if {[llength $leaves] == 0 || [string match xring* $name]} {
             continue
         }
         if {[regexp {^xg([0-7])$} $name -> bit]} {
