@@ -5,8 +5,13 @@ source [file join $root layout place.tcl]
 set out [place::output_folder $root]
 
 namespace eval dac {
-    variable track_offsets {-0.75 -0.25 0.25 0.75}   ;# um from a row's centre, m2 under the plates
-    variable precedence {F 7 6 5 4 3 2 1 0 M}         ;# order of the tracks in a row
+    # Height of each net's met2 track above its row's centre, in um. Tracks near a
+    # plate's edge couple to the top-plate straps where these cross the gap between
+    # rows, about four times as much as one at the centre, so groups with few units
+    # in a row get the inner places.
+    variable track_offsets {F -0.84 7 -0.42 6 0.42 5 0.42 4 0.42 3 0 2 -0.42 1 0.42 0 0 M -0.42}
+    variable precedence {F 7 6 5 4 3 2 1 0 M}         ;# order of the collectors from the array
+    variable strap 0.4                                ;# width of a top-plate column strap
 }
 
 # SUBCIRCUITS
@@ -140,38 +145,32 @@ proc dac::spread {counts length} {
 }
 
 # Active array of 19 rows of 27 units. Labels are the switched groups 7 to 0, F for the
-# fixed half and M for the half unit's upper capacitor. Each row below the middle has a
-# mirror row above it, reversed, so every group is symmetric about the centre unit, which
-# holds the LSB. Every row holds at most four bottom-plate nets.
+# fixed half and M for the half unit's upper capacitor. The outer rows and columns hold
+# only fixed units: there the top-plate bus and the ring change a unit's wiring, and a
+# fixed unit's weight sets no code. Each row below the middle has a mirror row above it,
+# reversed, so every switched group is symmetric about the centre unit, which holds the
+# LSB. A row holds eight MSB units and eight of one other group (four of group 3), so
+# that the met2 tracks cross about the same number of straps for each unit they serve.
 proc dac::pattern {} {
     set rows 19
     set columns 27
+    set inner [expr {$columns - 2}]
 
-    # Rows 0 to 8 from the bottom: the extra group of the row and its count
-    set extras {5 4 4 4 5 4 3 2 5 4 3 2 5 4 4 4 M 1}
-    set pattern {}
-    for {set r 0} {$r < 9} {incr r} {
-        lassign [lrange $extras [expr {2 * $r}] [expr {2 * $r + 1}]] extra count
-        set counts [dict create 7 [expr {$r == 4 ? 8 : 7}] 6 [expr {$r % 2 ? 3 : 4}]]
-        if {$extra ne "M"} {
-            dict set counts $extra $count
-        }
-        set fixed [expr {$columns - [tcl::mathop::+ {*}[dict values $counts]]}]
-        set row [spread [dict merge [dict create F $fixed] $counts] $columns]
-        lappend pattern $row
+    # Rows 1 to 8 from the bottom: the second group of the row and its count
+    set extras {6 8 5 8 6 8 4 8 6 8 5 8 6 8 3 4}
+    set pattern [list [lrepeat $columns F]]
+    for {set r 1} {$r < 9} {incr r} {
+        lassign [lrange $extras [expr {2 * $r - 2}] [expr {2 * $r - 1}]] extra count
+        set counts [dict create 7 8 $extra $count]
+        set fixed [expr {$inner - [tcl::mathop::+ {*}[dict values $counts]]}]
+        set row [spread [dict merge [dict create F $fixed] $counts] $inner]
+        lappend pattern [concat F $row F]
     }
-
-    # The half unit takes the fixed unit nearest the centre in row 8. Its mirror stays
-    # fixed (XFD), so both rows keep their count of fixed units but one.
     set mirror [lmap row [lreverse $pattern] {lreverse $row}]
-    set row [lindex $pattern 8]
-    set best ""
-    for {set c 0} {$c < $columns} {incr c} {
-        if {[lindex $row $c] eq "F" && ($best eq "" || abs($c - 13) < abs($best - 13))} {
-            set best $c
-        }
-    }
-    lset pattern 8 $best M
+
+    # The half unit's upper capacitor sits in the bottom row. It only shifts the
+    # rounding, and its mirror stays fixed (XFD).
+    lset pattern 0 13 M
 
     set middle [lrepeat $columns F]
     foreach {c label} {13 0 12 1 14 1 4 2 22 2 9 2 17 2} {
@@ -229,6 +228,7 @@ proc dac::check_pattern {pattern counts} {
 proc dac::array {cell pattern nets x0 y0 drop_y} {
     variable track_offsets
     variable precedence
+    variable strap
     lassign [lindex [place::shape $cell metal3] 0] lx1 ly1 lx2 ly2
     set fours [lsort -real -index 0 [place::shape $cell metal4]]
     lassign [lindex $fours 0] px1 py1 px2 py2
@@ -260,15 +260,12 @@ proc dac::array {cell pattern nets x0 y0 drop_y} {
                 continue
             }
             set row [lindex $pattern [expr {$r - 1}]]
-            set present [lmap label $precedence {
-                if {$label ni $row} continue
-                set label
-            }]
-            if {[llength $present] > [llength $track_offsets]} {
-                error "row $r holds [llength $present] bottom-plate nets"
+            set offsets [lmap label [lsort -unique $row] {dict get $track_offsets $label}]
+            if {[llength [lsort -unique -real $offsets]] < [llength $offsets]} {
+                error "row $r holds nets [lsort -unique $row] whose tracks coincide"
             }
             set label [lindex $row [expr {$c - 1}]]
-            set y [expr {$oy + [lindex $track_offsets [lsearch $present $label]]}]
+            set y [expr {$oy + [dict get $track_offsets $label]}]
             place::centred [expr {$ox + $via_x}] $y 0.28 0.28
             sky130::via2_draw
             dict set track_end $label,$y [expr {$ox + $via_x + 0.14}]
@@ -288,7 +285,7 @@ proc dac::array {cell pattern nets x0 y0 drop_y} {
     dict for {key end} $track_end {
         lassign [split $key ,] label y
         set x [dict get $collector_x $label]
-        place::rect m2 [expr {$x - 0.14}] [expr {$y - 0.15}] $end [expr {$y + 0.15}]
+        place::rect m2 [expr {$x - 0.14}] [expr {$y - 0.07}] $end [expr {$y + 0.07}]
         place::centred $x $y 0.28 0.28
         sky130::via2_draw
         if {![dict exists $highest $label] || $y > [dict get $highest $label]} {
@@ -316,7 +313,8 @@ proc dac::array {cell pattern nets x0 y0 drop_y} {
     set first_y [expr {$y0 + $pitch_y - $ly1 + $py1}]
     for {set c 1} {$c <= $columns} {incr c} {
         set ox [place::grid [expr {$x0 + $c * $pitch_x - $lx1}]]
-        place::rect m4 [expr {$ox + $px1}] $first_y [expr {$ox + $px2}] $bus_high
+        set centre [expr {$ox + ($px1 + $px2) / 2.0}]
+        place::rect m4 [expr {$centre - $strap / 2.0}] $first_y [expr {$centre + $strap / 2.0}] $bus_high
     }
     set left [expr {$x0 + $pitch_x - $lx1 + $px1}]
     set ring_right [expr {$x0 + ($columns + 2) * $pitch_x - 1.25}]
