@@ -9,8 +9,8 @@ namespace eval dac {
     # plate's edge couple to the top-plate straps where these cross the gap between
     # rows, about four times as much as one at the centre, so groups with few units
     # in a row get the inner places.
-    variable track_offsets {F -0.84 7 -0.42 6 0.42 5 0.42 4 0.42 3 0 2 -0.42 1 0.42 0 0 M -0.42}
-    variable precedence {F 7 6 5 4 3 2 1 0 M}         ;# order of the collectors from the array
+    variable track_offsets {F -0.42 7 -0.84 6 0.42 5 0.42 4 0.42 3 0 2 -0.84 1 0.42 0 0 M 0}
+    variable precedence {7 F 6 5 4 3 2 1 0 M}         ;# collectors and their drops, outermost first
     variable strap 0.4                                ;# width of a top-plate column strap
 }
 
