@@ -10,7 +10,7 @@ namespace eval dac {
     # rows, about four times as much as one at the centre, so groups with few units
     # in a row get the inner places.
     variable track_offsets {F -0.42 7 -0.84 6 0.42 5 0.42 4 0.42 3 0 2 -0.84 1 0.42 0 0 M 0}
-    variable precedence {7 F 6 5 4 3 2 1 0 M}         ;# collectors and their drops, outermost first
+    variable precedence {7 6 5 4 3 2 1 0 F M}         ;# collectors and their drops, outermost first
     variable strap 0.4                                ;# width of a top-plate column strap
 }
 
@@ -223,8 +223,8 @@ proc dac::check_pattern {pattern counts} {
 # on the right. Bottom plates drop by via2 to met2 tracks under their row, which run
 # left under the ring to one met3 collector a net. The top plate never crosses a
 # bottom-plate wire, and the met2 tracks lie under the plates except in the gaps
-# between columns, where no met4 runs. Returns the right end of the top bus, its
-# height and the top of the ring.
+# between columns, where no met4 runs. Returns the left end of the top bus, its
+# lower and upper edges, and the right edge of the ring.
 proc dac::array {cell pattern nets x0 y0 drop_y} {
     variable track_offsets
     variable precedence
@@ -318,8 +318,34 @@ proc dac::array {cell pattern nets x0 y0 drop_y} {
     }
     set left [expr {$x0 + $pitch_x - $lx1 + $px1}]
     set ring_right [expr {$x0 + ($columns + 2) * $pitch_x - 1.25}]
-    set ring_top [expr {$y0 + ($rows + 2) * $pitch_y - 1.25}]
-    return [list $left $bus_low $bus_high $ring_right $ring_top]
+    return [list $left $bus_low $bus_high $ring_right]
+}
+
+# A row right of the spines. place::finish runs a track from its left end to the
+# spine, so each track is drawn here from its spine out to the row's right end, and
+# finish is left the piece at the spine, where it places the via and extends the
+# spine. The track of the net to skip is left out, and its right end returned.
+proc dac::beside {cell body units x0 y0 skip} {
+    set right $place::right
+    set place::right 0
+    set before [llength $place::tracks]
+    place::row $cell $body $units $x0 $y0
+    set row_right $place::right
+    set place::right [expr {max($right, $row_right)}]
+    set kept [lrange $place::tracks 0 [expr {$before - 1}]]
+    set skipped {}
+    foreach track [lrange $place::tracks $before end] {
+        lassign $track net track_y track_x
+        if {$net eq $skip} {
+            set skipped [list [expr {$track_x + 0.3}] $track_y]
+            continue
+        }
+        set spine [dict get $place::spine_x $net]
+        place::rect m3 $spine [expr {$track_y - 0.25}] $row_right [expr {$track_y + 0.25}]
+        lappend kept [list $net $track_y [expr {$spine - 0.45}]]
+    }
+    set place::tracks $kept
+    return $skipped
 }
 
 # NETLIST
@@ -380,18 +406,17 @@ if {$ring_count != 2 * ($rows + $columns + 2)} {
 }
 
 # SWITCHES BY GROUP
-# Each group's switch and its gate logic in rows of their own, MSB first. The rows
-# start above the array, the top switch and the half unit, so that no track of a row
-# crosses the spines at the height of their straps.
-set unit [place::mim {*}$unit_size]
-lassign [lindex [place::shape $unit metal3] 0] lx1 ly1 lx2 ly2
-set y [place::grid [expr {($rows + 2) * ($ly2 - $ly1 + 1.25) + 60}]]
+# Each group's switch and its gate logic, MSB first along every row. The rows start
+# level with the array. The array's straps to the spines, the top switch and the half
+# unit lie below them, so that no track of a row crosses the spines at their height.
+set y 0
 set devices [dict create]
+set all_switches {}
 set spine_nets {}
 foreach bit {7 6 5 4 3 2 1 0} {
     lassign [dac::flatten $cells XS$bit [netlist::device $top XS$bit]] flat switches
     set devices [dict merge $devices $flat]
-    set y [place::switch_rows $devices $switches $y]
+    lappend all_switches {*}$switches
     foreach {name nodes} $switches {
         foreach node $nodes {
             if {$node ni $spine_nets} {lappend spine_nets $node}
@@ -403,7 +428,7 @@ foreach bit {7 6 5 4 3 2 1 0} {
 set switches {}
 dict for {name device} $top {
     set model [dict get $device model]
-    if {[string match *fet_01v8 $model] && $name ne "XTS"} {
+    if {[string match *fet_01v8 $model] && $name ni {XTS XMR}} {
         lappend switches $name [dict get $device nodes]
         foreach node [dict get $device nodes] {
             if {$node ni $spine_nets} {lappend spine_nets $node}
@@ -411,12 +436,16 @@ dict for {name device} $top {
     }
 }
 set devices [dict merge $devices $top]
-set y [place::switch_rows $devices $switches $y]
+set y [place::switch_rows $devices [concat $all_switches $switches] $y]
 
 # SPINES
-# Bottom-plate nets last, nearest the array. TOP has no spine.
+# Bottom-plate nets last, nearest the array, with MID between the fixed half and VSS.
+# MID floats through the conversion, and any switching net beside it reaches TOP
+# through the half unit. TOP has no spine.
 set ports {VX VREF VCMC SAMPLE B7 B6 B5 B4 B3 B2 B1 B0 VDD VSS}
-set plates [concat [dict values $nets] [lindex [dict get $top $lower nodes] 1] VSS]
+set switched [lmap bit {7 6 5 4 3 2 1 0} {dict get $nets $bit}]
+set lower_nets [dict get $top $lower nodes]
+set plates [concat $switched [lindex $lower_nets 1] [dict get $nets F] [dict get $nets M] VSS]
 set order {}
 foreach net [concat $ports $spine_nets TOPON $plates] {
     if {$net ni $order && $net ni $plates} {lappend order $net}
@@ -427,47 +456,35 @@ foreach net $plates {
 set spine_right [place::spines $order]
 
 # CAPACITOR ARRAY
+set unit [place::mim {*}$unit_size]
 set x [expr {$spine_right + 14}]
-lassign [dac::array $unit $pattern $nets $x 1.0 -1.5] bus_left bus_low bus_high ring_right ring_top
+lassign [dac::array $unit $pattern $nets $x 1.0 -1.5] bus_left bus_low bus_high ring_right
 
 # TOP SWITCH
-# Right of the array on the comparator's side, above the top bus. Its drain reaches
-# the bus in met4, so TOP leaves no track toward the spines.
+# Below the array's right end, on the comparator's side. Its drain reaches the top
+# bus in met4 up the right side, so TOP leaves no track toward the spines.
 lassign [netlist::size $top XTS] width length
 set cell [place::mos sky130_fd_pr__nfet_01v8 $width $length]
 lassign [dict get $top XTS nodes] drain gate source body
-set before [llength $place::tracks]
-set switch_top [place::row $cell $body [list [list $gate $source $drain]] [expr {$ring_right + 2.0}] [expr {$ring_top + 3.0}]]
-
-# place::finish runs a track from its left end to the spine, so each track of this
-# row is drawn here from its spine out to the row, and finish is left the piece at the
-# spine, where it places the via and extends the spine.
-set kept [lrange $place::tracks 0 [expr {$before - 1}]]
-foreach track [lrange $place::tracks $before end] {
-    lassign $track net track_y track_x
-    if {$net eq $drain} {
-        set drain_x [expr {$track_x + 0.3}]
-        set drain_y $track_y
-        continue
-    }
-    set spine [dict get $place::spine_x $net]
-    place::rect m3 $spine [expr {$track_y - 0.25}] $place::right [expr {$track_y + 0.25}]
-    lappend kept [list $net $track_y [expr {$spine - 0.45}]]
-}
-set place::tracks $kept
+lassign [dac::beside $cell $body [list [list $gate $source $drain]] [expr {$ring_right + 2.0}] -28 $drain] \
+    drain_x drain_y
 place::centred $drain_x $drain_y 0.6 0.6
 paint m3
 place::via3 $drain_x $drain_y
 place::rect m4 $bus_left $bus_low [expr {$drain_x + 0.4}] $bus_high
-place::rect m4 [expr {$drain_x - 0.4}] $bus_low [expr {$drain_x + 0.4}] [expr {$drain_y + 0.4}]
+place::rect m4 [expr {$drain_x - 0.4}] [expr {$drain_y - 0.4}] [expr {$drain_x + 0.4}] $bus_high
 box values [place::um [expr {$drain_x - 0.4}]] [place::um $bus_low] [place::um [expr {$drain_x + 0.4}]] [place::um $bus_high]
 label TOP c m4
 port make [expr {[llength $ports] + 1}]
 
 # HALF UNIT
-# The lower capacitor alone above the top switch, well clear of the array
-set lower_nets [dict get $top $lower nodes]
-place::cap_block $top [list $lower] {*}$lower_nets $x [expr {$switch_top + 12}]
+# The lower capacitor and the middle node's reset switch below the array, so that MID
+# stays short and away from the switch rows' tracks
+place::cap_block $top [list $lower] {*}$lower_nets $x -45
+lassign [netlist::size $top XMR] width length
+set cell [place::mos sky130_fd_pr__nfet_01v8 $width $length]
+lassign [dict get $top XMR nodes] drain gate source body
+dac::beside $cell $body [list [list $gate $source $drain]] $x -62 ""
 
 set inner {}
 foreach net $plates {
