@@ -85,11 +85,12 @@ XRING1 VSS VSS dac_u32
 
 * HALF UNIT
 * A unit in series with a larger capacitor samples ground and goes to VREF, which adds
-* half a code. The middle node carries about 3 fF of switch junction and wire, so the
-* lower capacitor is one unit plus that much. The middle node is grounded while
+* half a code. The lower capacitor is one unit plus the middle node's capacitance to
+* ground, about 5 fF as drawn (switch junction and wire, on the extracted layout), so
+* the schematic alone reads about 0.6 of a code. The middle node is grounded while
 * sampling so that it starts every frame without stored charge.
 XH0 TOP MID dac_u1
-XH1 MID BOTH sky130_fd_pr__cap_mim_m3_1 w=2 l=2.7 $ a unit plus the middle node's 3 fF, so the pair weighs half a unit
+XH1 MID BOTH sky130_fd_pr__cap_mim_m3_1 w=2 l=3.15 $ a unit plus the drawn middle node's 5 fF, so the pair weighs half a unit
 XMR MID VXON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum size, sees only 9 fF
 XHN BOTH CONV_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ sees only the half unit
 XHP BOTH CONV_B VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ sees only the half unit

@@ -10,7 +10,7 @@ namespace eval dac {
     # rows, about four times as much as one at the centre, so groups with few units
     # in a row get the inner places.
     variable track_offsets {F -0.42 7 -0.84 6 0.42 5 0.42 4 0.42 3 0 2 -0.84 1 0.42 0 0 M 0}
-    variable precedence {7 6 5 4 3 2 1 0 F M}         ;# collectors and their drops, outermost first
+    variable precedence {7 6 5 4 3 2 1 0 F}           ;# collectors and their drops, outermost first
     variable strap 0.4                                ;# width of a top-plate column strap
 }
 
@@ -223,8 +223,9 @@ proc dac::check_pattern {pattern counts} {
 # on the right. Bottom plates drop by via2 to met2 tracks under their row, which run
 # left under the ring to one met3 collector a net. The top plate never crosses a
 # bottom-plate wire, and the met2 tracks lie under the plates except in the gaps
-# between columns, where no met4 runs. Returns the left end of the top bus, its
-# lower and upper edges, and the right edge of the ring.
+# between columns, where no met4 runs. The half unit's upper capacitor gets a via
+# down to met1 in place of a track. Returns the left end of the top bus, its lower
+# and upper edges, the right edge of the ring and the place of that via.
 proc dac::array {cell pattern nets x0 y0 drop_y} {
     variable track_offsets
     variable precedence
@@ -268,6 +269,11 @@ proc dac::array {cell pattern nets x0 y0 drop_y} {
             set y [expr {$oy + [dict get $track_offsets $label]}]
             place::centred [expr {$ox + $via_x}] $y 0.28 0.28
             sky130::via2_draw
+            if {$label eq "M"} {
+                place::via1 [expr {$ox + $via_x}] $y ns
+                set middle [list [expr {$ox + $via_x}] $y]
+                continue
+            }
             dict set track_end $label,$y [expr {$ox + $via_x + 0.14}]
         }
     }
@@ -318,7 +324,7 @@ proc dac::array {cell pattern nets x0 y0 drop_y} {
     }
     set left [expr {$x0 + $pitch_x - $lx1 + $px1}]
     set ring_right [expr {$x0 + ($columns + 2) * $pitch_x - 1.25}]
-    return [list $left $bus_low $bus_high $ring_right]
+    return [list $left $bus_low $bus_high $ring_right {*}$middle]
 }
 
 # A row right of the spines. place::finish runs a track from its left end to the
@@ -433,19 +439,21 @@ dict for {name device} $top {
         foreach node [dict get $device nodes] {
             if {$node ni $spine_nets} {lappend spine_nets $node}
         }
+    } elseif {$name eq "XMR"} {
+        lappend spine_nets [lindex [dict get $device nodes] 1]
     }
 }
 set devices [dict merge $devices $top]
 set y [place::switch_rows $devices [concat $all_switches $switches] $y]
 
 # SPINES
-# Bottom-plate nets last, nearest the array, with MID between the fixed half and VSS.
-# MID floats through the conversion, and any switching net beside it reaches TOP
-# through the half unit. TOP has no spine.
+# Bottom-plate nets last, nearest the array. TOP and the half unit's middle node have
+# no spine.
 set ports {VX VREF VCMC SAMPLE B7 B6 B5 B4 B3 B2 B1 B0 VDD VSS}
 set switched [lmap bit {7 6 5 4 3 2 1 0} {dict get $nets $bit}]
 set lower_nets [dict get $top $lower nodes]
-set plates [concat $switched [lindex $lower_nets 1] [dict get $nets F] [dict get $nets M] VSS]
+set plates [concat $switched [lindex $lower_nets 1] [dict get $nets F] VSS]
+set middle_net [dict get $nets M]
 set order {}
 foreach net [concat $ports $spine_nets TOPON $plates] {
     if {$net ni $order && $net ni $plates} {lappend order $net}
@@ -458,7 +466,7 @@ set spine_right [place::spines $order]
 # CAPACITOR ARRAY
 set unit [place::mim {*}$unit_size]
 set x [expr {$spine_right + 14}]
-lassign [dac::array $unit $pattern $nets $x 1.0 -1.5] bus_left bus_low bus_high ring_right
+lassign [dac::array $unit $pattern $nets $x 1.0 -1.5] bus_left bus_low bus_high ring_right middle_x middle_y
 
 # TOP SWITCH
 # Below the array's right end, on the comparator's side. Its drain reaches the top
@@ -466,7 +474,7 @@ lassign [dac::array $unit $pattern $nets $x 1.0 -1.5] bus_left bus_low bus_high 
 lassign [netlist::size $top XTS] width length
 set cell [place::mos sky130_fd_pr__nfet_01v8 $width $length]
 lassign [dict get $top XTS nodes] drain gate source body
-lassign [dac::beside $cell $body [list [list $gate $source $drain]] [expr {$ring_right + 2.0}] -28 $drain] \
+lassign [dac::beside $cell $body [list [list $gate $source $drain]] [expr {$ring_right + 2.0}] -45 $drain] \
     drain_x drain_y
 place::centred $drain_x $drain_y 0.6 0.6
 paint m3
@@ -478,13 +486,47 @@ label TOP c m4
 port make [expr {[llength $ports] + 1}]
 
 # HALF UNIT
-# The lower capacitor and the middle node's reset switch below the array, so that MID
-# stays short and away from the switch rows' tracks
-place::cap_block $top [list $lower] {*}$lower_nets $x -45
+# The middle node floats through the conversion, and its capacitance to anything but
+# the two capacitors takes from the half unit's weight, which the lower capacitor is
+# sized for. So it runs in met1 straight down from the upper capacitor to the lower
+# one below the array, and in met4 on to its reset switch.
+lassign [netlist::size $top $lower] width length
+set lower_cell [place::mim $width $length]
+lassign [lindex [place::shape $lower_cell metal3] 0] hx1 hy1 hx2 hy2
+lassign [lindex [lsort -real -index 0 [place::shape $lower_cell metal4]] 0] hpx1 hpy1 hpx2 hpy2
+set stack_y -2.0
+set lower_x [place::grid [expr {$middle_x + 4.0}]]
+set lower_y [place::grid [expr {$stack_y}]]
+place::instance $lower_cell $lower_x $lower_y
+place::rect m1 [expr {$middle_x - 0.15}] [expr {$stack_y - 0.15}] [expr {$middle_x + 0.15}] $middle_y
+place::via1 $middle_x $stack_y ns
+place::centred $middle_x $stack_y 0.6 0.6
+paint m2
+paint m3
+place::via2 $middle_x $stack_y
+place::via3 $middle_x $stack_y
+place::rect m4 [expr {$middle_x - 0.3}] [expr {$stack_y - 0.2}] [expr {$lower_x + $hpx1 + 0.3}] [expr {$stack_y + 0.2}]
+
+# Lower plate down to its strap, clear of the collectors' drops
+set both_x [expr {$lower_x + $hx2 - 0.5}]
+set both_y -24.0
+place::rect m3 [expr {$both_x - 0.3}] [expr {$both_y - 0.3}] [expr {$both_x + 0.3}] [expr {$lower_y + $hy1 + 0.1}]
+place::drop [lindex $lower_nets 1] $both_x $both_y m3
+
+# Reset switch right under the middle node, above the top switch's tracks
 lassign [netlist::size $top XMR] width length
 set cell [place::mos sky130_fd_pr__nfet_01v8 $width $length]
 lassign [dict get $top XMR nodes] drain gate source body
-dac::beside $cell $body [list [list $gate $source $drain]] $x -62 ""
+lassign [dac::beside $cell $body [list [list $gate $source $drain]] [expr {$middle_x - 3.0}] -21 $drain] \
+    reset_x reset_y
+place::centred $reset_x $reset_y 0.6 0.6
+paint m3
+place::via3 $reset_x $reset_y
+place::rect m4 [expr {$middle_x - 0.3}] [expr {$reset_y - 0.3}] [expr {$middle_x + 0.3}] $stack_y
+place::rect m4 [expr {min($middle_x, $reset_x) - 0.3}] [expr {$reset_y - 0.3}] \
+    [expr {max($middle_x, $reset_x) + 0.3}] [expr {$reset_y + 0.3}]
+box values [place::um [expr {$middle_x - 0.3}]] [place::um [expr {$stack_y - 6.0}]] [place::um [expr {$middle_x + 0.3}]] [place::um [expr {$stack_y - 5.0}]]
+label $middle_net c m4
 
 set inner {}
 foreach net $plates {
