@@ -5,10 +5,11 @@ source [file join $root layout place.tcl]
 set out [place::output_folder $root]
 
 namespace eval dac {
-    # Height of each net's met2 track above its row's centre, in um. Tracks near a
-    # plate's edge couple to the top-plate straps where these cross the gap between
-    # rows, about four times as much as one at the centre, so groups with few units
-    # in a row get the inner places.
+    # Height of each net's met2 track above its row's centre, in um. A track near a
+    # plate's edge couples to the top-plate straps where they cross the gap between
+    # rows, several times more than one at the centre. The MSB track, which serves
+    # eight units of its row, takes the outer place, group 3 with four the centre,
+    # and the fixed half, whose weight sets no code, what is left.
     variable track_offsets {F -0.42 7 -0.84 6 0.42 5 0.42 4 0.42 3 0 2 -0.84 1 0.42 0 0 M 0}
     variable precedence {7 6 5 4 3 2 1 0 F}           ;# collectors and their drops, outermost first
     variable strap 0.4                                ;# width of a top-plate column strap
@@ -415,7 +416,6 @@ if {$ring_count != 2 * ($rows + $columns + 2)} {
 # Each group's switch and its gate logic, MSB first along every row. The rows start
 # level with the array. The array's straps to the spines, the top switch and the half
 # unit lie below them, so that no track of a row crosses the spines at their height.
-set y 0
 set devices [dict create]
 set all_switches {}
 set spine_nets {}
@@ -439,12 +439,10 @@ dict for {name device} $top {
         foreach node [dict get $device nodes] {
             if {$node ni $spine_nets} {lappend spine_nets $node}
         }
-    } elseif {$name eq "XMR"} {
-        lappend spine_nets [lindex [dict get $device nodes] 1]
     }
 }
 set devices [dict merge $devices $top]
-set y [place::switch_rows $devices [concat $all_switches $switches] $y]
+place::switch_rows $devices [concat $all_switches $switches] 0
 
 # SPINES
 # Bottom-plate nets last, nearest the array. TOP and the half unit's middle node have
