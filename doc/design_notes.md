@@ -133,6 +133,21 @@ Drawn, it took 2.52 us, because D2 carries about 58 fF along the pair's own drai
 
 More current was tried twice and kept out. Three tail units with a wider XM7 gave 0.20 mV of offset at ss_rc, 85 C and a fine trial that never resolved, and six smaller tail units did the same at 0.13 mV, because the offset follows the balance of the second stage's current. A trimmed XM7 (11.5 um) moved the offset to -0.085 mV and took 3.03 us at ss_rc, 85 C. XM7 stays one whole tail unit. A four-finger pair saved 2 fF on D2 for 13% more area and was reverted.
 
+### DAC weights read through the simulator's tolerance
+At the default reltol the floating top plate drifted by up to 0.7 mV between reads, so the schematic DAC read 0.29 LSB of every-code INL from its carry steps. signoff/dac.toml sets reltol=1e-5, and the schematic then reads 0.0002 LSB. At 1e-4 the scatter was still 0.01 LSB.
+
+### First drawn DAC array over its INL
+The first drawn array read 0.37 LSB of INL at tt. Metal2 tracks near a plate's edge coupled about 0.009 fF per crossing into the 1.6 um top-plate straps over the row gaps, so groups with few units in a row carried more coupling per unit. Straps of 0.4 um, eight MSB units and eight of one other group in each row, and the MSB track at the outer place brought it to 0.03 LSB, and the final array reads 0.013 to 0.018 LSB at every corner (`signoff run signoff/dac.toml`).
+
+### Half unit's middle node in the drawn DAC
+Routed through the switch rows and a spine like the other nets, the middle node coupled 8.9 fF to group 0's ground-switch gate along parallel metal3 tracks, so the LSB weighed 0.96, and its 30 fF to ground took the half unit down to 0.27 code. It is now drawn locally with no spine, in metal1 straight down to the lower capacitor below the array and then metal4 to its reset switch. Removing the schematic's 2 fF wire load had already moved the half unit to 0.546 code. The lower capacitor was resized from 2 x 2.7 to 2 x 3.15 um for the drawn node's 5 fF, so the schematic DAC alone now reads 0.583 code and only the drawn one meets row dac_half_unit (0.485 to 0.510).
+
+### DAC rows beside the spines
+place::finish runs each track from the left end of its row to the net's spine, so a row drawn to the right of the spines painted reversed boxes, which gave DRC errors and a short from VCMC to B6. layout/dac.tcl draws those tracks with a procedure of its own. netlist::read also refuses cells/dac.spice, whose instance names repeat across subcircuits, so the script reads each subcircuit apart.
+
+### Planted DAC fault too weak
+The fault that the review suggested, a metal4 top-plate feed over the MSB group's bus, added only 0.25 unit (0.21 LSB) along the 70 um MSB collector of this array and would pass row dac_inl. The planted fault is the dummy ring tied to the MSB bottom plate instead of VSS, a slip in one tie. LVS drops the ring as shorted dummies and passes, and dac_inl reads 0.82 to 1.19 LSB.
+
 ### Start-up glitch in the first drawn bias
 On the first drawn bias, t_start read 21.0 us at ss on the extraction. X's track ran beside the RST_N track of the reset inverter's row and its spine beside FAST's, which coupled about 1.6 and 1.0 fF into X. At release the kick reached VN through XMS2's gate and moved the reference current by 2.1%, outside the 2% band. The start-up rows now sit above the switches, and the RST_N and FAST spines come first with VSS beside them, so the kick moves the current by 0.37% and t_start reads 8.70 us at worst.
 
