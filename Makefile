@@ -84,10 +84,22 @@ tcltest: views
 logic: ctrl
 	$(SIGNOFF) sim signoff/seacdc.toml logic
 
+# The whole circuit takes most of the time, so the drawn blocks' configurations run on
+# two cores beside it, one after another. Each log is printed whole once all are done.
+BLOCK_CONFIGS := $(filter-out signoff/seacdc.toml,$(CONFIGS))
 signoff: views
-	@status=0; for config in $(CONFIGS); do \
+	@rm -rf build/logs; mkdir -p build/logs
+	@{ $(SIGNOFF) run signoff/seacdc.toml > build/logs/seacdc.log 2>&1; echo $$? > build/logs/seacdc.status; } & \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config -j 2 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	done; \
+	wait; \
+	status=0; for config in $(BLOCK_CONFIGS) signoff/seacdc.toml; do \
+	  name=$$(basename $$config .toml); \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "== $$config: signoff exited $$(cat build/logs/$$name.status 2>/dev/null || echo without a status)"; status=1; }; \
 	done; exit $$status
 
 test: views tcltest signoff

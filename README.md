@@ -85,12 +85,12 @@ While RST_N is low, PHI1, PHI1D, AZ and SAMPLE are high, PHI2 is low, CODE is ze
 
 | Block | File | Contents |
 |---|---|---|
-| bias | cells/bias.spice | beta multiplier on res_high_po with start-up, one 5 uA sink per client, VCM (201 pF) and VCMC (10 pF) dividers with reset-time copies, decoupled by 28.8 um MIM units |
+| bias | cells/bias.spice, layout/bias.tcl | beta multiplier on res_high_po with start-up, one 5 uA sink per client, VCM (201 pF) and VCMC (10 pF) dividers with reset-time copies, decoupled by 28.8 um MIM units; drawn in Magic |
 | opamp | cells/opamp.spice | PMOS-input two-stage Miller op-amp, 15 pF Cc with a res_high_po nulling resistor |
 | cvc | cells/cvc.spice, layout/cvc.tcl | charge amplifier, Cf 1.87 pF, Cref 10.58 pF, minimum-size reset switch, excitation switches and their drivers; drawn in Magic |
 | sca | cells/sca.spice, layout/sca.tcl | difference amplifier, Ca 2 pF and Cb 4 pF, autozero switch and the plate switch sequence; drawn in Magic |
-| dac | cells/dac.spice | 512 units of 2 x 2 um MIM and the half unit, one three-way bottom switch a group, top switch to VCMC |
-| comparator | cells/comparator.spice | open-loop, two gain stages and an inverter |
+| dac | cells/dac.spice, layout/dac.tcl | 512 units of 2 x 2 um MIM and the half unit in a ring of dummy units, one three-way bottom switch a group, top switch to VCMC; drawn in Magic |
+| comparator | cells/comparator.spice, layout/comparator.tcl | open-loop, two gain stages and an inverter; drawn in Magic |
 | ctrl | rtl/ctrl.sv | frame counter, phases, SAR, CODE and DONE, synthesised onto sky130_fd_sc_hd by syn/synth.tcl; the whole-circuit benches run it through benches/ctrl_cosim.sp, and flow/ takes it through the OpenROAD flow |
 | model | model/seacdc_model.sv | real-number model of the analog path, parameterised by the transfer bench's block runs at each corner |
 | seacdc | cells/seacdc.spice | top level, the instances above |
@@ -98,7 +98,7 @@ While RST_N is low, PHI1, PHI1D, AZ and SAMPLE are high, PHI2 is low, CODE is ze
 ## Use
 
 ```
-make          # synthesises ctrl, compiles it for the benches, draws the converter and the difference amplifier and converts the bench sensor at typical
+make          # synthesises ctrl, compiles it for the benches, draws the five analog blocks and converts the bench sensor at typical
 make test     # build, tcltest cases, then signoff run on each configuration in signoff/
 ```
 
@@ -113,9 +113,9 @@ make test     # build, tcltest cases, then signoff run on each configuration in 
 | review-phi1d | the PHI1D switch-width case of the design review |
 | review-draw | the DAC capacitances of mismatch sample 1 against a deck of the same netlist and seed (after records) |
 | crossings | the shortest bench of each block at the crossings of the specification's ranges |
-| layout-picture | doc/cvc_layout.png and doc/sca_layout.png |
+| layout-picture | the pictures of the five drawn blocks in doc/ |
 
-The build needs Yosys with read_slang, Icarus Verilog, ngspice with XSPICE and its Icarus bridge (d_cosim, ivlng), Magic, Tcl 8.6 with tcltest, and the SKY130 PDK under $PDK_ROOT. The flow bench needs OpenROAD-flow-scripts in $FLOW_HOME with its sky130hd platform. The layout picture needs Python with the klayout module ($PYTHON_EXE), and the plots gnuplot (Debian's gnuplot-nox, which .ci/run installs). Sign-off needs `signoff`, the project's sign-off command, which also runs KLayout and Netgen for the drawn blocks. It runs every bench at its corners and holds each figure to the specification's limits in signoff/seacdc.limits.toml, signoff/cvc.limits.toml and signoff/sca.limits.toml. Only its last line `SIGNOFF PASS` is signed off. Rows still open are listed in signoff/pending, which CI prints.
+The build needs Yosys with read_slang, Icarus Verilog, ngspice with XSPICE and its Icarus bridge (d_cosim, ivlng), Magic, Tcl 8.6 with tcltest, and the SKY130 PDK under $PDK_ROOT. The flow bench needs OpenROAD-flow-scripts in $FLOW_HOME with its sky130hd platform. The layout picture needs Python with the klayout module ($PYTHON_EXE), and the plots gnuplot (Debian's gnuplot-nox, which .ci/run installs). Sign-off needs `signoff`, the project's sign-off command, which also runs KLayout and Netgen for the drawn blocks. It runs every bench at its corners and holds each figure to the specification's limits in signoff/seacdc.limits.toml and in the limits file of each drawn block (cvc, sca, dac, comparator and bias). Only its last line `SIGNOFF PASS` is signed off. Rows still open are listed in signoff/pending, which CI prints.
 
 The design follows the readout of "Low-Power Interface Chip for Capacitive Sensor Systems" (a bachelor's thesis in Thai, King Mongkut's Institute of Technology Ladkrabang, 2016), sections 2.2, 3.1 and 3.2: a charge-amplifier C-V converter with non-overlapping clocks, a switched-capacitor difference amplifier and an 8-bit capacitor SAR ADC.
 

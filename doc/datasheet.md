@@ -21,12 +21,12 @@ Full scale is 1.87 pF (98 to 132 kPa), so one LSB is 7.3 fF and 100 to 130 kPa g
 
 | Block | Source | Contents |
 |---|---|---|
-| bias | cells/bias.spice | beta multiplier on res_high_po with start-up, one 5 uA sink per client, VCM (201 pF) and VCMC (10 pF) dividers decoupled by 28.8 um MIM units |
+| bias | cells/bias.spice, layout/bias.tcl | beta multiplier on res_high_po with start-up, one 5 uA sink per client, VCM (201 pF) and VCMC (10 pF) dividers decoupled by 28.8 um MIM units, drawn in Magic |
 | opamp | cells/opamp.spice | PMOS-input two-stage Miller op-amp, 15 pF Cc with a res_high_po nulling resistor |
 | cvc | cells/cvc.spice, layout/cvc.tcl | charge amplifier, Cf 1.87 pF, Cref 10.58 pF, reset and excitation switches with their drivers, drawn in Magic |
 | sca | cells/sca.spice, layout/sca.tcl | difference amplifier, Ca 2 pF and Cb 4 pF, autozero switch and plate switches, drawn in Magic |
-| dac | cells/dac.spice | 512 units of 2 x 2 um MIM and a half unit, one three-way bottom switch per group with its ground switch driven to VREF, top switch to VCMC |
-| comparator | cells/comparator.spice | open loop, two gain stages and an inverter |
+| dac | cells/dac.spice, layout/dac.tcl | 512 units of 2 x 2 um MIM and a half unit in a ring of dummy units, one three-way bottom switch per group with its ground switch driven to VREF, top switch to VCMC, drawn in Magic |
+| comparator | cells/comparator.spice, layout/comparator.tcl | open loop, two gain stages and an inverter, drawn in Magic |
 | ctrl | rtl/ctrl.sv | frame counter, phases, SAR, CODE and DONE |
 | seacdc | cells/seacdc.spice | top level |
 | model | model/seacdc_model.sv | real-number model of the analog path, for long records |
@@ -202,6 +202,21 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 | VCMC, two samples | 0.130 |
 | Total, root sum of squares | 0.759 |
 
+## Drawn blocks
+
+Every analog block is drawn by a Magic Tcl script in layout/ from the kit's device generators, with the shared procedures of layout/place.tcl, and each script takes its sizes and unit counts from the block's netlist. Each block has a configuration of its own, in which signoff finds no DRC error in the kit's KLayout deck or in Magic's full rules, matches LVS, and meets the block's row on the extraction at every corner of the file. The whole-circuit configuration simulates each block from the extraction named below.
+
+| Block | Width x height, um | Area, um2 | Signs off on | MIM excess of signoff's extraction | Block row |
+|---|---|---|---|---|---|
+| cvc | 309.3 x 269.2 | 83,264 | its screened extraction (build/layout/cvc_screened.spice) | 0.083 fF/um2 of MIM | cvc_settling |
+| sca | 270.1 x 338.4 | 91,378 | signoff's extraction | 0.083 fF/um2, Cc 4.4% high | sca_pm |
+| dac | 358.1 x 407.1 | 145,776 | signoff's extraction | 0.189 fF/um2, 8.2% on every unit | dac_inl |
+| comparator | 42.4 x 152.2 | 6,447 | signoff's extraction | no MIM | comparator_fine |
+| bias | 479.1 x 408.8 | 195,836 | signoff's extraction | 0.084 fF/um2, 4.5% on VCM and VCMC | bias_startup |
+| total | | 522,701 | | | |
+
+The sizes are the GDS bounding boxes of build/layout/ on commit 068abb8. The blocks are not yet placed together, and the total is the sum of their areas. The DAC's switch side is wider than its 148 x 77 um array because its rows and tracks are drawn by the generic row and spine procedures, and the bias's MIM does not sit over its devices, because their metal3 tracks would short to the bottom plates. Stacked, the bias would be about 0.14 mm2.
+
 ## Drawn converter
 
 ![Drawn converter](cvc_layout.png)
@@ -237,6 +252,72 @@ It signs off on signoff's own extraction, which counts the same MIM excess as fo
 | Gain Ca/Cb | 0.50009 | 0.50009 |
 
 The phase margin keeps more than 30 degrees against its limit, far beyond what 4.4% of Cc moves. VX to SUM is an uncharged capacitor across Cb, and the layout keeps it small (doc/design_notes.md, Autozero switch coupled VX to SUM).
+
+## Drawn DAC
+
+![Drawn DAC](dac_layout.png)
+
+layout/dac.tcl draws the 513 units of the array (the 256 switched units, the 256 of the fixed half and the dummy) in 19 x 27 places inside one ring of 96 dummy units, whose plates are both on VSS. Each binary group is point-symmetric about the centre place, which holds the LSB, and the script checks that before it draws. The outer rows and columns hold only units of the fixed half. The top plate runs in metal4 alone, in 0.4 um straps over each column and a bus under the top ring row, and crosses no bottom-plate wire. Bottom plates leave in metal2 tracks shielded under the plates and meet one metal3 collector per net at the left. The switches and their gate logic sit in rows, MSB first, and the top switch below the array's right end. The half unit's middle node is drawn locally, with no spine, straight down to its lower capacitor below the array.
+
+Bench dac (benches/dac_inl.sp with benches/dac_inl.tcl) measures each bit's carry step (code 2^i - 1 to 2^i) at the top plate on the bias cell's VCMC, with the comparator as its load and the top plate held 16 codes above VCMC, and computes the INL over every 8-bit code against the endpoint line from those weights (tcl/seacdc/dac.tcl, which reuses the model record's linearity). signoff/dac.toml runs it with reltol=1e-5, because at the default tolerance the floating top plate drifts by up to 0.7 mV between reads.
+
+From `signoff run signoff/dac.toml` on commit 48903a5, extracted:
+
+| Corner | tt | ss | ff | ss_rc | ff_rc |
+|---|---|---|---|---|---|
+| dac_inl, LSB (at most 0.25) | 0.0152 | 0.0152 | 0.0152 | 0.0126 | 0.0183 |
+
+signoff's extraction adds 388.3 fF between the top plate and the bottom plates of the 513 units, 8.2% over the 4743 fF of the device model (0.189 fF/um2, 0.76 fF a unit). It is the same on groups 7 to 4 and the fixed half (0.1890 to 0.1893 fF/um2), and up to 0.1935 fF/um2 on groups 3 to 0, which have few units in a row. The top plate carries 65.8 fF to VSS and the middle node 3.7 fF. The half unit's lower capacitor is sized on the drawn middle node (2 x 3.15 um), so the schematic alone reads 0.583 code on row dac_half_unit and the drawn DAC 0.485 to 0.510.
+
+## Drawn comparator
+
+![Drawn comparator](comparator_layout.png)
+
+layout/comparator.tcl draws, from the bottom, the bias diode, the tail, the output inverter, XM7 and XM6, the NMOS mirror in common centroid (DABD and DBAD), and at the top the 80/0.5 um input pair in eight fingers each (DBAABBAABD and DABBAABBAD). The input nets run only along the pair's rows, D1 or TAIL lies between every D2 track and the INP tracks, and OUT and OUT2 come last beside the output stage. signoff's extraction holds no capacitance from INP to OUT or OUT2, 0.14 fF from INP to D2, and 312.7 fF of wiring in all.
+
+To resolve a quarter LSB of ten bits in 3 us after a 0.2 V trial, the mirror and the second-stage NMOS are 2/4 um instead of 4/8 um, and the inverter's PMOS is 2 um long. The currents are those of the earlier design (tail 8 uA, second stage 4 uA). The comparator draws 17.0 uA at tt, 27 C, and up to 25 uA at ff_rc, 85 C (peak over the offset ramp).
+
+From `signoff run signoff/comparator.toml` on commit f380a88, extracted, with the bias and the DAC on their schematics:
+
+| Corner, temperature | comparator_fine, us (at most 3) | resolve_us, us | offset_mv, mV | VCMC kick, mV |
+|---|---|---|---|---|
+| tt, 0 C | 1.923 | 1.294 | 0.0171 | 4.54 |
+| tt, 85 C | 1.630 | 1.089 | 0.0229 | 4.31 |
+| ss, 0 C | 2.044 | 1.290 | 0.0277 | 4.38 |
+| ss, 85 C | 1.764 | 1.047 | 0.0492 | 4.20 |
+| ff, 0 C | 1.958 | 1.301 | 0.0084 | 4.66 |
+| ff, 85 C | 1.731 | 1.128 | 0.0040 | 4.40 |
+| ss_rc, 0 C | 2.393 | 1.544 | 0.0242 | 3.90 |
+| ss_rc, 85 C | 2.023 | 1.288 | 0.0355 | 3.70 |
+| ff_rc, 0 C | 1.552 | 1.045 | 0.0110 | 5.35 |
+| ff_rc, 85 C | 1.332 | 0.886 | 0.0107 | 5.05 |
+
+About 1.3 us of the worst fine trial is VCMC recovering from the kick of the trial before, so the fine trial's margin depends on the bias cell's VCMC divider as much as on the comparator.
+
+## Drawn bias
+
+![Drawn bias](bias_layout.png)
+
+layout/bias.tcl places the switches and the reset inverter in the bottom rows, the start-up devices in rows of their own above them, XM3 and XM4 as a common-centroid pair (DABBAD), and one NMOS row in which XM2a to XM2d and each client's pair of mirror devices share XM1's centroid. XRS has a dummy at each end, and every divider unit, slow and fast, sits in one row of l = 78 um units with end dummies. The decoupling, 120 units of 28.8 um on VCM and 6 on VCMC, fills near-square blocks beside the spines. The RST_N and FAST spines come first with VSS beside them, away from the start-up node X (see doc/design_notes.md, Start-up glitch in the first drawn bias).
+
+From `signoff run signoff/bias.toml` on commit 5eebd71, extracted:
+
+| Corner | tt | ss | ff | ss_rc | ff_rc |
+|---|---|---|---|---|---|
+| bias_startup, us (at most 20) | 8.623 | 8.704 | 8.452 | 8.398 | 8.536 |
+| VCM at the first f7, uV | 7.96 | 7.40 | 7.34 | 10.77 | 4.51 |
+| Current from VDD, uA | 5.54 | 5.00 | 6.53 | 4.23 | 7.96 |
+| Current from VREF, uA | 9.05 | 9.31 | 8.62 | 8.18 | 10.11 |
+
+signoff's extraction carries 10,590 fF of wiring, against 1,842 fF in a screened extraction of the same GDS: 8,749 fF of excess over 104,509 um2 of MIM (0.0837 fF/um2). VCM holds 9.09 pF of it beside its 201.1 pF (4.5%) and VCMC 0.48 pF beside 10.06 pF (4.8%). Both only slow the dividers' settling, which rows startup_vcm, startup_vcmc and vcmc_r0 hold.
+
+The bias draws 8.2 to 10.1 uA from VREF (about 3 uA in the VCM divider and 6 uA in VCMC's), more than the 4 uA that the plan gave it. A longer VCMC divider was tried and kept out, because VCMC must absorb the comparator's kick of about 4 mV a decision before the next one. The runs used copies of the comparator and convert benches with added measures, which were not committed, through a copy of the whole-circuit configuration with the drawn bias and the schematic comparator and DAC:
+
+| VCMC divider | VREF current ss, tt, ff, uA | resolve_us ss, tt, ff | Kick left at the next decision, uV |
+|---|---|---|---|
+| 3 + 1 units, 28 kohm (kept) | 9.31, 9.05, 8.62 | 1.75, 1.62, 1.35 | 0.1 to 0.4 |
+| 6 + 2 units | 6.20, 6.03, 5.75 | 2.44, 2.34, 2.12 | 18 to 21 |
+| 9 + 3 units | 5.17, 5.03, 4.79 | 3.93, none within 4 us | 133 to 153 |
 
 ## Model
 
