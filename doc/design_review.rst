@@ -3,7 +3,7 @@ Design review
 
 The plan of seacdc was reviewed before any circuit existed. The reviewers worked concrete cases through it by hand, with small models and with single-device kit runs, and reported R1 to R11, each with its failing case. A second reading of the plan added case S1. The first build was then read against the plan (R12 to R17 and R20), and so was the change to event-driven logic in the whole-circuit runs (R18, R19, R21 and R22). Findings R23 to R29 came from a design review of the signed-off build, and R30 to R34 from a reading of the plan beyond the specification. R35 to R41 came from a review of the screened converter and the drawn difference amplifier, and R42 to R50 from a reading of the plan for power-down, the 10-bit mode and the remaining drawn blocks. The table keeps, for each finding, the case, its severity, the fix taken into the design, and the run that now covers it with its result.
 
-Results are from `signoff run signoff/seacdc.toml` in the clean-clone run of .ci/run on commit 8d9205b unless a row names another run. In that run the converter (cvc) is simulated from its screened extraction and the difference amplifier (sca) from signoff's extraction wherever a bench holds them, and every other block from its schematic.
+Results are from `signoff run signoff/seacdc.toml` in the clean-clone run of .ci/run on commit 8d9205b unless a row names another run. In that run the converter (cvc) is simulated from its screened extraction and the difference amplifier (sca) from signoff's extraction wherever a bench holds them, and every other block from its schematic. Rows R35 to R50 take their results from the clean-clone run of .ci/run on commit 5703d7b, in which every analog block (bias, cvc, sca, dac and comparator) is simulated from its extraction, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -193,27 +193,27 @@ Results are from `signoff run signoff/seacdc.toml` in the clean-clone run of .ci
      - The plan, R29 and R33 took MIM mismatch from the kit's older model files (2.8%/sqrt(um2)), while the combined models that signoff simulates carry 0.47%/sqrt(um2).
      - Medium
      - The datasheet and the design notes give MIM mismatch from the combined models, and the datasheet gives the MSB-step spread at both figures.
-     - Datasheet, Transfer and linearity: a 2 x 2 um unit varies by about 0.22% and the MSB step by about 0.035 LSB at 0.47%, 1.3% and about 0.21 LSB at 2.8% (1 sigma, computed from the unit's area). Row transfer_mismatch, three samples at tt: @MISMATCH@.
+     - Datasheet, Transfer and linearity: a 2 x 2 um unit varies by about 0.22% and the MSB step by about 0.035 LSB at 0.47%, 1.3% and about 0.21 LSB at 2.8% (1 sigma, computed from the unit's area). Row transfer_mismatch, three samples at tt: 0.8, 0.5 and 0.4 LSB, met.
    * - R36
      - The drawn difference amplifier holds 1.47 fF from VX to SUM, uncharged at autozero, which leaves 0.24 mV at VX (about 0.13 code) that no budget counted.
      - Low
      - Counted in the datasheet's offset budget (Offset budget, 0.13 LSB at zero input, about 0.05 LSB at 130 kPa).
-     - Row offset at tt, ss and ff: @OFFSET@. The transfer bench's unrounded values (R41) show the model, which leaves the coupling out, reading 0.15 to 0.19 LSB below the transistors at 100 kPa and 0.02 to 0.05 LSB at 130 kPa, the shape of this term.
+     - Row offset at tt, ss and ff: 0.1 LSB at tt, ss and ff, met. The transfer bench's unrounded values (R41) show the model, which leaves the coupling out, reading 0.15 to 0.19 LSB below the transistors at 100 kPa and 0.02 to 0.05 LSB at 130 kPa, the shape of this term.
    * - R37
      - The bias draws 8.6 to 9.3 uA from VREF against the plan's 4 uA.
      - Low
      - The datasheet gives the measured currents. A longer VCMC divider was tried (6 + 2 and 9 + 3 units) and kept out, because VCMC must absorb the comparator's kick of about 4 mV a decision before the next one: at 6 + 2 units resolve_us at ss rose from 1.75 to 2.44 us with 18 to 21 uV of kick left, and at 9 + 3 units no decision came within 4 us at tt.
-     - signoff/bias.toml on the drawn bias: 8.18 to 10.11 uA from VREF and 4.23 to 7.96 uA from VDD over its five corners (bench startup). Power row at tt: @POWER@.
+     - signoff/bias.toml on the drawn bias: 8.18 to 10.11 uA from VREF and 4.23 to 7.96 uA from VDD over its five corners (bench startup). Power row at tt: 218.15 uW, met.
    * - R38
      - Row comparator_offset ran only at the corners' own temperatures, and the offset at ss, 85 C (0.0247 mV) was above the 0.0089 mV printed as the worst.
      - Low
      - Row comparator_offset runs at 0 and 85 C at tt, ss and ff.
-     - Row comparator_offset on the drawn comparator: @CMPOFFSET@.
+     - Row comparator_offset on the drawn comparator: at most 0.0491 mV (ss, 85 C) over tt, ss and ff at 0 and 85 C, met.
    * - R39
      - No row watched VCMC at r0. At ss in the 130 kPa frame VCMC is pulled 12.5 mV low while the top plate follows VX and recovers to 0.2 uV by r0, so a slower converter or a shorter sample would spend that margin unseen.
      - Medium
      - Bench convert prints vcmc_r0_error_uv, VCMC 10 ns before each of the run's three r0 edges against its level at the second f7, and row vcmc_r0 holds it within 60 uV at every corner.
-     - Row vcmc_r0: @VCMCR0@.
+     - Row vcmc_r0: at most 1.3 uV (ss_rc), met at every corner.
    * - R40
      - The kit's two model sets differ on MIM: the older files give a 9.43 um unit 0.27% more than the combined models, which would move code zero by about 4 LSB.
      - Low
@@ -223,7 +223,7 @@ Results are from `signoff run signoff/seacdc.toml` in the clean-clone run of .ci
      - The model row read 1 LSB, its limit, at ss and ff, and the pressures were not known.
      - Medium
      - The model prints the held sample as a code before rounding (model_value), and the transfer bench reads the transistors' own from the top plate against VCMC just before the LSB is taken (value). The three differing codes lie within 0.15 LSB of a rounding edge on both sides: ss at 124 kPa (195.506 against 195.503), ff at 103 kPa (37.636 against 37.489) and ff at 124 kPa (195.540 against 195.468). The model is off by at most 0.19 LSB, under the 0.3 LSB that would need mending, so it was left as it is.
-     - `signoff sim signoff/seacdc.toml transfer --corner ss` and `--corner ff` on commit a9ad22c (DAC, comparator and bias still on their schematics). Row model with every block drawn: @MODEL@. tcltest model-3.11 to model-3.13 and model-4.1 to model-4.5: pass.
+     - `signoff sim signoff/seacdc.toml transfer --corner ss` and `--corner ff` on commit a9ad22c (DAC, comparator and bias still on their schematics). Row model with every block drawn: 0 LSB at tt, ss and ff, met. tcltest model-3.11 to model-3.13 and model-4.1 to model-4.5: pass.
    * - R42
      - Standby misses 1 uW at tt: the start-up pull-up, the clocked flops and the clock tree draw 1.39 uW, and an event-driven logic draws no current in a transient.
      - Serious
@@ -238,7 +238,7 @@ Results are from `signoff run signoff/seacdc.toml` in the clean-clone run of .ci
      - The planned locked rows of the drawn DAC and comparator passed the faults that their layouts must avoid.
      - Serious
      - dac_inl at 0.25 LSB of eight bits over every code, and comparator_fine at 0.108 mV after a trial that left 0.2 V of the other sign. The comparator was made faster first (mirror and second stage 2/4 um). The review's DAC fault, a top-plate feed over the MSB bus, added only 0.21 LSB on this array, so the planted DAC fault is the dummy ring tied to the MSB bottom plate.
-     - signoff/dac.toml: SIGNOFF PASS, dac_inl @DACINL@. Fault dac_ring_on_msb: caught by dac_inl. signoff/comparator.toml: SIGNOFF PASS, comparator_fine @CMPFINE@.
+     - signoff/dac.toml: SIGNOFF PASS, dac_inl at most 0.0183 LSB over its five corners. Fault dac_ring_on_msb: caught by dac_inl. signoff/comparator.toml: SIGNOFF PASS, comparator_fine at most 2.37 us (ss_rc, 0 C) over five corners at 0 and 85 C.
    * - R45
      - MODE read at r0 applies to a sample taken in the other mode's configuration, so eight to ten bits reads 63 instead of 60 at 100 kPa.
      - Medium

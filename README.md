@@ -17,38 +17,51 @@ The sensor and a 10.58 pF MIM reference take antiphase reference steps into one 
 
 ## Results
 
-The full datasheet, with the result at each corner, the model's parameters, the plots and the planted faults, is doc/datasheet.md. The figures below are its summary, from `signoff run signoff/seacdc.toml`, the run that CI makes, whose table is left in build/signoff/seacdc/spec/table.md. In every bench that holds them, the converter (cvc, with its op-amp, switches and capacitors) is simulated from its screened extraction and the difference amplifier (sca) from signoff's extraction of its layout. Every other analog block is simulated from its schematic, and in the whole-circuit benches the control logic runs as its synthesised gate netlist in Icarus inside ngspice, with kit cells on transistors at every signal that crosses into or out of it. signoff labels these rows "on the schematic" because not every block is drawn.
+The full datasheet, with the result at each corner, the model's parameters, the plots and the planted faults, is doc/datasheet.md. The figures below are its summary, from `signoff run signoff/seacdc.toml`, the run that CI makes, whose table is left in build/signoff/seacdc/spec/table.md. Every analog block is drawn, and every bench simulates each block that it holds from its extraction: the converter (cvc, with its op-amp, switches and capacitors) from its screened extraction, and the difference amplifier, DAC, comparator and bias from signoff's. In the whole-circuit benches the control logic runs as its synthesised gate netlist in Icarus inside ngspice, with kit cells on transistors at every signal that crosses into or out of it. signoff labels a row "on the schematic" where its bench holds such a kit cell, or the op-amp copy of the noise bench, from its schematic.
 
 | Specification row | Limit | Result | Corners | Bench |
 |---|---|---|---|---|
 | Codes at 100 and 130 kPa, typical | within 4 LSB of 15 and 241 | 15 and 241 | tt | convert |
 | Codes at 100 and 130 kPa, every process corner | within 4 LSB | 15 and 241 at each | tt, ss, ff | convert |
-| Transfer INL, 11 pressures | at most 1 LSB | 0.6 LSB at tt and ff, 0.8 at ss | tt, ss, ff | transfer |
+| Transfer INL, 11 pressures | at most 1 LSB | 0.6 LSB | tt, ss, ff | transfer |
 | Transfer, smallest code step | at least 1 | 22 | tt, ss, ff | transfer |
-| Transfer INL with mismatch, three samples | at most 1 LSB | at most 0.6 LSB | tt | transfer |
-| Input-referred noise, estimate from .noise and sampled kT/C, drawn blocks extracted | at most 1.5 fF | 0.76 fF | worst of six, ff | noise |
+| Transfer INL with mismatch, three samples | at most 1 LSB | at most 0.8 LSB | tt | transfer |
+| Input-referred noise, estimate from .noise and sampled kT/C, extracted | at most 1.5 fF | 0.75 fF | worst of six, ff | noise |
 | Offset, code at 100 kPa against 15.1 | at most 2 LSB | 0.1 LSB | tt, ss, ff | convert |
-| Converter output at the end of transfer, 130 kPa, drawn blocks extracted | within 0.9 mV | 0.10 mV | ss and ss_rc, 0 and 85 C | settling |
+| Converter output at the end of transfer, 130 kPa, extracted | within 0.9 mV | 0.083 mV | ss and ss_rc, 0 and 85 C | settling |
 | Phase margin, converter op-amp | at least 55 deg | 71.5 deg | worst of six, ff_rc | pm_cvc |
-| Phase margin, difference-amplifier op-amp | at least 55 deg | 86.1 deg | worst of six, ss_low_rc | pm_sca |
-| Bias start-up after a 10 us ramp | within 20 us | 9.03 us | worst of six, ss_low_rc | startup |
-| Power at 1.8 V and 27 C, converting | at most 450 uW | 218.5 uW on transistors, 219.0 uW with the logic | tt | convert, flow |
-| Real-number model against the transistors, 11 pressures | within 1 LSB | 0 at tt, 1 at ss and ff | tt, ss, ff | transfer |
+| Phase margin, difference-amplifier op-amp | at least 55 deg | 86.0 deg | worst of six, ss_low_rc | pm_sca |
+| Bias start-up after a 10 us ramp | within 20 us | 8.85 us | worst of six, ss_low_rc | startup |
+| Power at 1.8 V and 27 C, converting | at most 450 uW | 218.2 uW on transistors, 218.6 uW with the logic | tt | convert, flow |
+| Real-number model against the transistors, 11 pressures | within 1 LSB | 0 | tt, ss, ff | transfer |
 | Logic bench around the model, RTL and gates | no failure | 0 failures | | logic |
 | Reset test in Icarus | no unknown output | 0 | | logic |
 | Logic through the OpenROAD flow, slow and fast Liberty, 5% derate | no negative slack, no violation | setup 997.07 ns, hold 0.285 ns, 0 violations | | flow |
-| Noise, stretch | at most 0.8 fF | 0.76 fF | ff | noise |
-| INL, stretch | at most 0.5 LSB | 0.6 LSB at tt, not met | tt, ss, ff | transfer |
+| Noise, stretch | at most 0.8 fF | 0.75 fF | ff | noise |
+| INL, stretch | at most 0.5 LSB | 0.6 LSB, not met | tt, ss, ff | transfer |
 
-The power figure of the convert bench covers the analog blocks and the kit cells at the logic's boundary. The logic's own 0.45 uW comes from the flow's power report (OpenSTA at tt_025C_1v80 and 250 kHz, routed parasitics, default activity) and is added in the second figure. The offset with mismatch (reported, five samples) is at most 0.9 LSB.
+The power figure of the convert bench covers the analog blocks and the kit cells at the logic's boundary. The logic's own 0.45 uW comes from the flow's power report (OpenSTA at tt_025C_1v80 and 250 kHz, routed parasitics, default activity) and is added in the second figure. The offset with mismatch (reported, five samples) is at most 1.1 LSB.
 
-The drawn blocks have configurations of their own, which `signoff run` passes. signoff/cvc.toml finds no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match for the converter, and meets row cvc_settling on its extraction at tt, ss, ff and ss_rc, 0 and 85 C (at most 0.116 mV). signoff/sca.toml does the same for the difference amplifier and meets row sca_pm at every corner of the file (at least 88.8 deg). layout/cvc.tcl and layout/sca.tcl draw them from the kit's Magic device generators, and doc/cvc_layout.png and doc/sca_layout.png show them.
+## Drawn blocks
 
-The converter signs off on an extraction of its own, because its Cf and Cref meet the sensor as absolute values. The kit's Magic technology file orders the MIM top plate after every metal in its extraction plane order, so the metal4 over each unit couples straight through to the metal3 bottom plate and adds about 0.083 fF for each um2 of MIM that silicon does not hold. The layout target therefore also writes build/layout/cvc_screened.spice, extracted with a copy of that file in which the top plate lies between metal3 and metal4, and the converter's [[cell]] names it with signoff's `extracted` key. On the converter the wiring is 3238.4 fF in signoff's extraction and 1952.6 fF screened, SENSE to VCV 110.57 and 35.99 fF, SENSE to the Cref plate 557.82 and 133.26 fF, and Z to AOUT 668.15 and 43.44 fF. Cf and Cref are sized on the device model plus the screened wiring, 1871.5 and 10580.1 fF (rows cvc_cf and cvc_cref). The difference amplifier's capacitors work as a ratio of equal units, so it signs off on signoff's own extraction, whose excess lands on every unit alike (gain 0.50009 on both extractions) and reads its Cc 4.4% high. doc/datasheet.md gives both extractions of both blocks.
+Each analog block is drawn by a Magic Tcl script in layout/ from the kit's device generators, on the shared procedures of layout/place.tcl, with its sizes and unit counts taken from its netlist. Each has a configuration of its own, which `signoff run` passes: no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match, and the block's row met on its extraction at every corner of its file.
 
-The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), and ss_rc and ff_rc, which add resistor and MIM spread to ss and ff. The project adds ss_low_rc, slow devices with low resistors and MIM, a crossing of the specification's ranges. With MIM spread the untrimmed span moves, from 74.6 to 123.2 kPa for code zero and from 104.6 to 161.6 kPa for full scale (bench span, reported only).
+| Block | Width x height, um | Area, um2 | Signs off on | Block row | Result |
+|---|---|---|---|---|---|
+| cvc | 309.3 x 269.2 | 83,264 | its screened extraction | cvc_settling, at most 0.9 mV | at most 0.116 mV |
+| sca | 270.1 x 338.4 | 91,378 | signoff's extraction | sca_pm, at least 55 deg | at least 88.8 deg |
+| dac | 358.1 x 407.1 | 145,776 | signoff's extraction | dac_inl, at most 0.25 LSB | at most 0.018 LSB |
+| comparator | 42.4 x 152.2 | 6,447 | signoff's extraction | comparator_fine, at most 3 us | at most 2.37 us (ss_rc, 0 C) |
+| bias | 479.1 x 408.8 | 195,836 | signoff's extraction | bias_startup, at most 20 us | at most 8.70 us |
+| total | | 522,701 | | | |
 
-Project rows keep cases of the design review: the comparator's resolution and offset, VCM and VCMC at the first frame after start-up, the start-up branch off once started (at most 0.00012% of the core current), the DAC's half unit (0.488 to 0.509 code), the DAC top plate above -0.1 V (at least 0.027 V), SENSE above VSS at the excitation edges (at least 0.117 V), settling at 103 kPa with low MIM (0.024 mV), and Cf and Cref as drawn. Six planted faults are caught: DAC bits B4 and B3 exchanged and Cb of the difference amplifier at 3.6 pF with its layout rebuilt (function_tt), the PHI2 switches cut in the converter's netlist and layout script (settling), PHI1D falling before AZ (logic_bench), the bias's start-up device left on (startup_branch) and a crossed input-pair finger (LVS of signoff/cvc.toml). Every binding row is met, and signoff/pending lists nothing of the specification.
+The blocks are not yet placed together, so the total is the sum of their areas. The DAC's switch side is wider than its 148 x 77 um array, because its rows and tracks are drawn by the generic row and spine procedures, and the bias's MIM does not sit over its devices. doc/datasheet.md shows each layout.
+
+The converter signs off on an extraction of its own, because its Cf and Cref meet the sensor as absolute values. The kit's Magic technology file orders the MIM top plate after every metal in its extraction plane order, so the metal4 over each unit couples straight through to the metal3 bottom plate and adds about 0.083 fF for each um2 of MIM that silicon does not hold. The layout target therefore also writes build/layout/cvc_screened.spice, extracted with a copy of that file in which the top plate lies between metal3 and metal4, and the converter's [[cell]] names it with signoff's `extracted` key. Cf and Cref are sized on the device model plus the screened wiring, 1871.5 and 10580.1 fF (rows cvc_cf and cvc_cref). The other blocks' capacitors work as ratios of equal units or as decoupling, so they sign off on signoff's own extraction, whose excess lands on every unit alike: 4.4% on the difference amplifier's Cc, 8.2% on every DAC unit (0.189 fF/um2 on a 2 x 2 um unit) and 4.5% on the bias's VCM decoupling. The comparator holds no MIM.
+
+The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), and ss_rc and ff_rc, which add resistor and MIM spread to ss and ff. The project adds ss_low_rc, slow devices with low resistors and MIM, a crossing of the specification's ranges. With MIM spread the untrimmed span moves, from 73.7 to 124.1 kPa for code zero and from 103.5 to 162.7 kPa for full scale (bench span, reported only).
+
+Project rows keep cases of the design review: the comparator's resolution (1.45 us at ss) and offset (at most 0.049 mV at 0 and 85 C), VCMC at every r0 of the convert run (at most 1.3 uV), VCM and VCMC at the first frame after start-up, the start-up branch off once started (at most 0.00018% of the core current), the DAC's half unit (0.482 to 0.510 code), the DAC top plate above -0.1 V (at least 0.029 V), SENSE above VSS at the excitation edges (at least 0.117 V), settling at 103 kPa with low MIM (0.021 mV), and Cf and Cref as drawn. Seven planted faults are caught: DAC bits B4 and B3 exchanged and Cb of the difference amplifier at 3.6 pF with its layout rebuilt (function_tt), the PHI2 switches cut in the converter's netlist and layout script (settling), PHI1D falling before AZ (logic_bench), the bias's start-up sense device cut in its netlist and layout script (startup_branch), a crossed input-pair finger (LVS of signoff/cvc.toml) and the DAC's dummy ring tied to the MSB bottom plate (dac_inl of signoff/dac.toml). Every binding row is met, and signoff/pending lists nothing of the specification.
 
 ## Ports
 

@@ -78,37 +78,36 @@ While RST_N is low, PHI1, PHI1D, AZ and SAMPLE are high, PHI2 is low, CODE is ze
 
 ## Performance
 
-Every figure below is from the clean-clone run of .ci/run on commit 8d9205b (2026-12-23, 8 CPUs), whose `signoff run signoff/seacdc.toml` is the command that CI runs, unless the row names another run. The tables it left are build/signoff/seacdc/spec/table.md and values.csv. The Source column says what each figure was simulated on:
-- extracted: the converter (cvc, with its op-amp, switches and capacitors) simulated from its screened extraction and the difference amplifier (sca, with its op-amp) from signoff's extraction, every other analog block from its schematic. In the whole-circuit rows the logic runs as its synthesised gate netlist in Icarus inside ngspice, with kit cells on transistors at every signal that crosses its boundary.
-- schematic: the blocks of the bench simulated from their schematics only.
+Every figure below is from the clean-clone run of .ci/run on commit 5703d7b (8 CPUs), whose `signoff run signoff/seacdc.toml` is the command that CI runs, unless the row names another run. The tables it left are build/signoff/seacdc/spec/table.md and values.csv. The Source column says what each figure was simulated on:
+- extracted: every analog block of the bench simulated from its extraction, the converter (cvc, with its op-amp, switches and capacitors) from its screened extraction and the difference amplifier, DAC, comparator and bias from signoff's. In the whole-circuit rows the logic runs as its synthesised gate netlist in Icarus inside ngspice, with kit cells on transistors at every signal that crosses its boundary.
 - model: the real-number model, with parameters from block runs at the same corner.
 - RTL and gates, flow: the logic in Icarus, or the routed logic timed by OpenSTA.
 
-The converter signs off on an extraction of its own (see Drawn converter), because its Cf and Cref meet the sensor as absolute values. signoff labels every analog row "on the schematic" because not every block is drawn.
+The converter signs off on an extraction of its own (see Drawn converter), because its Cf and Cref meet the sensor as absolute values. signoff labels a row "on the schematic" when its bench holds any cell from its schematic: the kit's buf_2 and clkbuf_2 cells at the logic's boundary (convert, transfer) or as the comparator's load (comparator), and the op-amp copy that the noise bench rebuilds its loops from. Every analog block of the IP in those benches is extracted.
 
 | Row | Limit | tt | ss | ff | Other corners | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | Code error at 100 and 130 kPa, typical (function_tt) | at most 4 LSB | 0 | | | | extracted | convert |
 | Code error at 100 and 130 kPa, every process corner (function) | at most 4 LSB | 0 | 0 | 0 | | extracted | convert |
-| Transfer INL, 11 pressures, endpoint line (transfer_inl) | at most 1 LSB | 0.6 | 0.8 | 0.6 | | extracted | transfer |
+| Transfer INL, 11 pressures, endpoint line (transfer_inl) | at most 1 LSB | 0.6 | 0.6 | 0.6 | | extracted | transfer |
 | Transfer, smallest code step (transfer_monotonic) | at least 1 LSB | 22 | 22 | 22 | | extracted | transfer |
-| Transfer INL with mismatch, three samples (transfer_mismatch) | at most 1 LSB | 0.5, 0.5, 0.6 | | | | extracted | transfer |
-| Input-referred noise, estimate from .noise and sampled kT/C (noise) | at most 1.5 fF | 0.710 | 0.688 | 0.759 | ss_rc 0.748, ff_rc 0.705, ss_low_rc 0.634 | extracted | noise |
+| Transfer INL with mismatch, three samples (transfer_mismatch) | at most 1 LSB | 0.8, 0.5, 0.4 | | | | extracted | transfer |
+| Input-referred noise, estimate from .noise and sampled kT/C (noise) | at most 1.5 fF | 0.705 | 0.684 | 0.753 | ss_rc 0.745, ff_rc 0.699, ss_low_rc 0.630 | extracted | noise |
 | Offset, code at 100 kPa against 15.1 (offset) | at most 2 LSB | 0.1 | 0.1 | 0.1 | | extracted | convert |
-| Converter output at the end of transfer, 130 kPa (settling) | at most 0.9 mV | | 0.045 (0 C), 0.002 (85 C) | | ss_rc 0.034 (0 C), 0.104 (85 C) | extracted | settling |
+| Converter output at the end of transfer, 130 kPa (settling) | at most 0.9 mV | | 0.055 (0 C), 0.009 (85 C) | | ss_rc 0.052 (0 C), 0.083 (85 C) | extracted | settling |
 | Phase margin, converter op-amp, both loops (pm_cvc) | at least 55 deg | 74.4 | 73.7 | 75.5 | ss_rc 75.6, ff_rc 71.5, ss_low_rc 71.9 | extracted | pm_cvc |
-| Phase margin, difference-amplifier op-amp, both loops (pm_sca) | at least 55 deg | 91.0 | 88.8 | 92.4 | ss_rc 90.8, ff_rc 89.4, ss_low_rc 86.1 | extracted | pm_sca |
-| Bias start-up after a 10 us supply ramp (startup) | at most 20 us | 8.90 | 8.95 | 8.76 | ss_rc 8.89, ff_rc 8.80, ss_low_rc 9.03 | schematic | startup |
-| Power from VDD and VREF, converting (power) | at most 450 uW | 218.5 | | | | extracted | convert |
-| Model against the transistors, 11-point transfer (model) | at most 1 LSB | 0 | 1 | 1 | | model and extracted | transfer |
+| Phase margin, difference-amplifier op-amp, both loops (pm_sca) | at least 55 deg | 90.9 | 88.6 | 92.3 | ss_rc 90.7, ff_rc 89.2, ss_low_rc 86.0 | extracted | pm_sca |
+| Bias start-up after a 10 us supply ramp (startup) | at most 20 us | 8.62 | 8.41 | 8.45 | ss_rc 8.52, ff_rc 8.54, ss_low_rc 8.85 | extracted | startup |
+| Power from VDD and VREF, converting (power) | at most 450 uW | 218.2 | | | | extracted | convert |
+| Model against the transistors, 11-point transfer (model) | at most 1 LSB | 0 | 0 | 0 | | model and extracted | transfer |
 | Logic bench, failed checks (logic_bench) | 0 | 0 | | | | RTL and gates | logic |
 | Reset test, unknown outputs (logic_reset) | 0 | 0 | | | | RTL and gates | logic |
 | Setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | 997.07 | | | | flow | flow |
 | Hold slack, slow and fast Liberty, 5% derate (flow_hold) | at least 0 ns | 0.285 | | | | flow | flow |
 | Routing, DRC, antenna, slew, capacitance and fanout violations (flow_routing) | 0 | 0 | | | | flow | flow |
-| Noise, stretch (noise_stretch) | at most 0.8 fF | 0.710 | 0.688 | 0.759 | ss_rc 0.748, ff_rc 0.705, ss_low_rc 0.634 | extracted | noise |
-| INL, stretch (inl_stretch) | at most 0.5 LSB | 0.6, not met | 0.8, not met | 0.6, not met | | extracted | transfer |
-| Offset with mismatch, five samples, reported (offset_mismatch) | at most 2 LSB | 0.9, 0.9, 0.1, 0.9, 0.1 | | | | extracted | convert |
+| Noise, stretch (noise_stretch) | at most 0.8 fF | 0.705 | 0.684 | 0.753 | ss_rc 0.745, ff_rc 0.699, ss_low_rc 0.630 | extracted | noise |
+| INL, stretch (inl_stretch) | at most 0.5 LSB | 0.6, not met | 0.6, not met | 0.6, not met | | extracted | transfer |
+| Offset with mismatch, five samples, reported (offset_mismatch) | at most 2 LSB | 0.1, 0.1, 1.1, 0.9, 1.1 | | | | extracted | convert |
 | Pressure of code zero before trim, reported (span_zero) | none | 98.0 kPa | | | ss_rc 124.1, ff_rc 73.7 | extracted | span |
 | Pressure of full scale before trim, reported (span_full) | none | 132.0 kPa | | | ss_rc 162.7, ff_rc 103.5 | extracted | span |
 
@@ -116,31 +115,43 @@ The span rows move with the MIM spread, which the chip does not trim. They are s
 
 The logic and flow rows have no process corner. They are listed under tt because signoff files a corner-free command there. The kit has no library at 1.62 V or 1.98 V, so the flow's slow corner is the ss_100C_1v60 Liberty (lower supply and hotter than ss) and its fast corner ff_n40C_1v95 (colder than ff, at 30 mV less supply).
 
-The power figure covers the analog blocks and the kit cells at the logic's boundary. The flow's power report adds 0.45 uW for the logic itself (OpenSTA at tt_025C_1v80 and 250 kHz, with the routed parasitics and its default activity of 0.1 toggles a cycle on every input), so the IP draws 219.0 uW at typical.
+The power figure covers the analog blocks and the kit cells at the logic's boundary. The flow's power report adds 0.45 uW for the logic itself (OpenSTA at tt_025C_1v80 and 250 kHz, with the routed parasitics and its default activity of 0.1 toggles a cycle on every input), so the IP draws 218.6 uW at typical.
 
-The rows of the design review kept as project rows, and the drawn converter's own configuration:
+| Supply at tt, 1.8 V, 27 C | Budget, uA | Measured, uA | Run |
+|---|---|---|---|
+| Bias, from VDD | 15 | 5.5 | startup bench, signoff/bias.toml |
+| Bias, from VREF | 4 | 9.0 | startup bench, signoff/bias.toml |
+| Comparator, from VDD | 20 | 17.0 | comparator bench, signoff/comparator.toml |
+| Whole IP, VDD and VREF, converting, in uW | 450 (the power row's limit) | 218.2 | convert bench, power row |
+
+The bias draws 8.2 to 10.1 uA from VREF over the corners, more than the plan's 4 uA, because the VCMC divider must absorb the comparator's kick between decisions (see Drawn bias). The op-amps' currents were not measured on their own.
+
+The rows of the design review kept as project rows, and the drawn blocks' own configurations:
 
 | Row | Limit | Result | Corners | Source | Bench |
 |---|---|---|---|---|---|
-| Comparator, biased by the bias cell and driven by the DAC on its VCMC, resolves 0.25 code after a 0.2 V residue of the other sign (comparator_resolve) | at most 3 us | 1.73 us | ss, 0 and 85 C | schematic | comparator |
-| Comparator systematic offset, read with the DAC on the bias cell's VCMC (comparator_offset) | at most 0.88 mV | 0.0089 mV | tt, ss, ff | schematic | comparator |
-| VCM at the first f7 after start-up (startup_vcm) | within 60 uV | 24.7 uV | every corner, worst ss_rc | schematic | startup |
-| VCMC at the first f7 after start-up (startup_vcmc) | within 60 uV | 0.04 uV | every corner | schematic | startup |
-| Start-up branch current against the core's, once started (startup_branch) | at most 1% | 0.00012% | every corner, worst ff | schematic | startup |
-| Settling at 103 kPa with low MIM (settling_low_mim) | at most 0.9 mV | 0.024 mV | ss_low_rc, 0 and 85 C | extracted | settling |
+| Comparator, biased by the bias cell and driven by the DAC on its VCMC, resolves 0.25 code after a 0.2 V residue of the other sign (comparator_resolve) | at most 3 us | 1.45 us | ss, 0 and 85 C | extracted | comparator |
+| Comparator systematic offset, read with the DAC on the bias cell's VCMC (comparator_offset) | at most 0.88 mV | 0.049 mV | tt, ss, ff, 0 and 85 C, worst ss at 85 C | extracted | comparator |
+| VCMC just before each r0 of the convert run against its level at the second f7 (vcmc_r0) | within 60 uV | 1.3 uV | every corner, worst ss_rc | extracted | convert |
+| VCM at the first f7 after start-up (startup_vcm) | within 60 uV | 10.9 uV | every corner, worst ss_rc | extracted | startup |
+| VCMC at the first f7 after start-up (startup_vcmc) | within 60 uV | 0.034 uV | every corner | extracted | startup |
+| Start-up branch current against the core's, once started (startup_branch) | at most 1% | 0.00018% | every corner, worst ff | extracted | startup |
+| Settling at 103 kPa with low MIM (settling_low_mim) | at most 0.9 mV | 0.021 mV | ss_low_rc, 0 and 85 C | extracted | settling |
 | Cf, device model and screened wiring (cvc_cf) | 1866.3 to 1873.7 fF | 1871.5 fF | tt | extracted | capacitors |
 | Cref, device model and screened wiring (cvc_cref) | 10576.3 to 10583.7 fF | 10580.1 fF | tt | extracted | capacitors |
-| DAC half unit (dac_half_unit) | 0.47 to 0.53 code | 0.488 to 0.509 | every corner | schematic | dac |
-| Lowest DAC top-plate level over two SAR frames (top_min) | at least -0.1 V | 0.027 V | every corner, 0 and 85 C, worst ss_rc at 0 C | schematic | dac |
+| DAC half unit (dac_half_unit) | 0.47 to 0.53 code | 0.482 to 0.510 | every corner | extracted | dac |
+| Lowest DAC top-plate level over two SAR frames (top_min) | at least -0.1 V | 0.029 V | every corner, 0 and 85 C, worst ss_rc at 0 C | extracted | dac |
 | Lowest SENSE level at the excitation edges (sense_dip) | at least 0 V | 0.117 V | every corner, 0 and 85 C | extracted | settling |
 | Drawn converter, settling at 130 kPa (cvc_settling, signoff/cvc.toml) | at most 0.9 mV | at most 0.116 mV | tt, ss, ff and ss_rc, 0 and 85 C | extracted | cvc_settling |
-| Drawn converter, DRC and LVS (signoff/cvc.toml) | no error, match | no error, matched | | layout | |
 | Drawn difference amplifier, phase margin in both loops (sca_pm, signoff/sca.toml) | at least 55 deg | at least 88.8 deg | tt, ss, ff, ss_rc, ff_rc | extracted | pm_sca |
-| Drawn difference amplifier, DRC and LVS (signoff/sca.toml) | no error, match | no error, 68 devices matched | | layout | |
+| Drawn DAC, INL over every code from its carry steps (dac_inl, signoff/dac.toml) | at most 0.25 LSB | at most 0.018 LSB | tt, ss, ff, ss_rc, ff_rc | extracted | dac |
+| Drawn comparator, 0.108 mV after a 0.2 V trial of the other sign (comparator_fine, signoff/comparator.toml) | at most 3 us | at most 2.37 us (ss_rc, 0 C) | tt, ss, ff, ss_rc, ff_rc, 0 and 85 C | extracted | comparator |
+| Drawn bias, start-up after a 10 us ramp (bias_startup, signoff/bias.toml) | at most 20 us | at most 8.70 us | tt, ss, ff, ss_rc, ff_rc | extracted | startup |
+| DRC and LVS of each drawn block (its own configuration) | no error, match | no error, matched | | layout | |
 
 Every binding row is met, so signoff/pending lists nothing of the specification. The one row not met is the stretch goal for INL, which gates nothing.
 
-Six planted faults, each a patch that signoff applies to a copy, are caught:
+Seven planted faults, each a patch that signoff applies to a copy, are caught:
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -148,8 +159,9 @@ Six planted faults, each a patch that signoff applies to a copy, are caught:
 | Both PHI2 switches of the converter cut, in its netlist and its layout script | tests/faults/cvc_cut_phi2.patch | settling |
 | Difference amplifier's Cb drawn as 3.6 pF, layout rebuilt | tests/faults/sca_cb_3p6.patch | function_tt |
 | PHI1D decoded a cycle early, so it falls before AZ | tests/faults/ctrl_phi1d_early.patch | logic_bench |
-| Start-up device of the bias left on | tests/faults/bias_startup_stuck.patch | startup_branch |
+| Start-up sense device of the bias with its gate on VSS, in its netlist and its layout script, so the start-up device stays on | tests/faults/bias_startup_stuck.patch | startup_branch |
 | One input-pair finger crossed in the drawn converter | tests/faults/cvc_input_finger.patch | lvs (signoff/cvc.toml) |
+| The DAC's dummy ring tied to the MSB bottom plate instead of VSS, which LVS passes as shorted dummies | tests/faults/dac_ring_on_msb.patch | dac_inl (signoff/dac.toml) |
 
 ## Transfer and linearity
 
@@ -261,11 +273,11 @@ layout/dac.tcl draws the 513 units of the array (the 256 switched units, the 256
 
 Bench dac (benches/dac_inl.sp with benches/dac_inl.tcl) measures each bit's carry step (code 2^i - 1 to 2^i) at the top plate on the bias cell's VCMC, with the comparator as its load and the top plate held 16 codes above VCMC, and computes the INL over every 8-bit code against the endpoint line from those weights (tcl/seacdc/dac.tcl, which reuses the model record's linearity). signoff/dac.toml runs it with reltol=1e-5, because at the default tolerance the floating top plate drifts by up to 0.7 mV between reads.
 
-From `signoff run signoff/dac.toml` on commit 48903a5, extracted:
+From `signoff run signoff/dac.toml` in the clean-clone run of .ci/run on commit 5703d7b, extracted:
 
 | Corner | tt | ss | ff | ss_rc | ff_rc |
 |---|---|---|---|---|---|
-| dac_inl, LSB (at most 0.25) | 0.0152 | 0.0152 | 0.0152 | 0.0126 | 0.0183 |
+| dac_inl, LSB (at most 0.25) | 0.0152 | 0.0152 | 0.0152 | 0.0127 | 0.0183 |
 
 signoff's extraction adds 388.3 fF between the top plate and the bottom plates of the 513 units, 8.2% over the 4743 fF of the device model (0.189 fF/um2, 0.76 fF a unit). It is the same on groups 7 to 4 and the fixed half (0.1890 to 0.1893 fF/um2), and up to 0.1935 fF/um2 on groups 3 to 0, which have few units in a row. The top plate carries 65.8 fF to VSS and the middle node 3.7 fF. The half unit's lower capacitor is sized on the drawn middle node (2 x 3.15 um), so the schematic alone reads 0.583 code on row dac_half_unit and the drawn DAC 0.485 to 0.510.
 
@@ -275,22 +287,22 @@ signoff's extraction adds 388.3 fF between the top plate and the bottom plates o
 
 layout/comparator.tcl draws, from the bottom, the bias diode, the tail, the output inverter, XM7 and XM6, the NMOS mirror in common centroid (DABD and DBAD), and at the top the 80/0.5 um input pair in eight fingers each (DBAABBAABD and DABBAABBAD). The input nets run only along the pair's rows, D1 or TAIL lies between every D2 track and the INP tracks, and OUT and OUT2 come last beside the output stage. signoff's extraction holds no capacitance from INP to OUT or OUT2, 0.14 fF from INP to D2, and 312.7 fF of wiring in all.
 
-To resolve a quarter LSB of ten bits in 3 us after a 0.2 V trial, the mirror and the second-stage NMOS are 2/4 um instead of 4/8 um, and the inverter's PMOS is 2 um long. The currents are those of the earlier design (tail 8 uA, second stage 4 uA). The comparator draws 17.0 uA at tt, 27 C, and up to 25 uA at ff_rc, 85 C (peak over the offset ramp).
+To resolve a quarter LSB of ten bits in 3 us after a 0.2 V trial, the mirror and the second-stage NMOS are 2/4 um instead of 4/8 um, and the inverter's PMOS is 2 um long. The currents are those of the earlier design (tail 8 uA, second stage 4 uA). The comparator draws 17.0 uA at tt, 27 C (a run of its configuration at that corner on commit f380a88), and up to 25.0 uA at ff_rc, 85 C (peak over the offset ramp).
 
-From `signoff run signoff/comparator.toml` on commit f380a88, extracted, with the bias and the DAC on their schematics:
+From `signoff run signoff/comparator.toml` in the clean-clone run of .ci/run on commit 5703d7b, extracted, with the bias and the DAC on their schematics:
 
 | Corner, temperature | comparator_fine, us (at most 3) | resolve_us, us | offset_mv, mV | VCMC kick, mV |
 |---|---|---|---|---|
-| tt, 0 C | 1.923 | 1.294 | 0.0171 | 4.54 |
-| tt, 85 C | 1.630 | 1.089 | 0.0229 | 4.31 |
-| ss, 0 C | 2.044 | 1.290 | 0.0277 | 4.38 |
-| ss, 85 C | 1.764 | 1.047 | 0.0492 | 4.20 |
-| ff, 0 C | 1.958 | 1.301 | 0.0084 | 4.66 |
-| ff, 85 C | 1.731 | 1.128 | 0.0040 | 4.40 |
-| ss_rc, 0 C | 2.393 | 1.544 | 0.0242 | 3.90 |
-| ss_rc, 85 C | 2.023 | 1.288 | 0.0355 | 3.70 |
-| ff_rc, 0 C | 1.552 | 1.045 | 0.0110 | 5.35 |
-| ff_rc, 85 C | 1.332 | 0.886 | 0.0107 | 5.05 |
+| tt, 0 C | 1.916 | 1.291 | 0.0173 | 4.61 |
+| tt, 85 C | 1.622 | 1.087 | 0.0229 | 4.38 |
+| ss, 0 C | 2.004 | 1.291 | 0.0276 | 4.45 |
+| ss, 85 C | 1.762 | 1.046 | 0.0492 | 4.27 |
+| ff, 0 C | 1.950 | 1.298 | 0.0084 | 4.74 |
+| ff, 85 C | 1.744 | 1.129 | 0.0040 | 4.45 |
+| ss_rc, 0 C | 2.368 | 1.547 | 0.0241 | 3.93 |
+| ss_rc, 85 C | 2.016 | 1.287 | 0.0355 | 3.75 |
+| ff_rc, 0 C | 1.573 | 1.048 | 0.0110 | 5.46 |
+| ff_rc, 85 C | 1.347 | 0.888 | 0.0107 | 5.13 |
 
 About 1.3 us of the worst fine trial is VCMC recovering from the kick of the trial before, so the fine trial's margin depends on the bias cell's VCMC divider as much as on the comparator.
 
@@ -300,7 +312,7 @@ About 1.3 us of the worst fine trial is VCMC recovering from the kick of the tri
 
 layout/bias.tcl places the switches and the reset inverter in the bottom rows, the start-up devices in rows of their own above them, XM3 and XM4 as a common-centroid pair (DABBAD), and one NMOS row in which XM2a to XM2d and each client's pair of mirror devices share XM1's centroid. XRS has a dummy at each end, and every divider unit, slow and fast, sits in one row of l = 78 um units with end dummies. The decoupling, 120 units of 28.8 um on VCM and 6 on VCMC, fills near-square blocks beside the spines. The RST_N and FAST spines come first with VSS beside them, away from the start-up node X (see doc/design_notes.md, Start-up glitch in the first drawn bias).
 
-From `signoff run signoff/bias.toml` on commit 5eebd71, extracted:
+From `signoff run signoff/bias.toml` in the clean-clone run of .ci/run on commit 5703d7b (start-up) and on commit 5eebd71 (the other figures, same netlist and layout), extracted:
 
 | Corner | tt | ss | ff | ss_rc | ff_rc |
 |---|---|---|---|---|---|

@@ -129,7 +129,7 @@ With the converter on its screened extraction, the PHI2 cut in the layout script
 ### Comparator too slow for a quarter LSB of ten bits
 Row comparator_fine asks for a decision 0.108 mV past the threshold within 3 us after a trial that left 0.2 V of the other sign. The comparator that served the 8-bit rows took 3.27 us at ss_rc and 0 C on its schematic. After the large trial D2 sits at a rail and returns slowly, because XM6's 32 um2 gate was most of its load, and the decision also waits about 1.3 us for the VCMC kick to decay. The mirror and XM6 went from 4/8 to 2/4 um (the same W/L, a quarter of the gate), which gave 1.85 us on the schematic.
 
-Drawn, it took 2.52 us, because D2 carries about 58 fF along the pair's own drain metal. Aligning the small rows to the spines and shortening the inverter's PMOS to l = 2 um brought it to 2.39 us at ss_rc, 0 C (`signoff run signoff/comparator.toml`).
+Drawn, it took 2.52 us, because D2 carries about 58 fF along the pair's own drain metal. Aligning the small rows to the spines and shortening the inverter's PMOS to l = 2 um brought it to 2.37 us at ss_rc, 0 C (`signoff run signoff/comparator.toml`, clean-clone run of .ci/run on commit 5703d7b).
 
 More current was tried twice and kept out. Three tail units with a wider XM7 gave 0.20 mV of offset at ss_rc, 85 C and a fine trial that never resolved, and six smaller tail units did the same at 0.13 mV, because the offset follows the balance of the second stage's current. A trimmed XM7 (11.5 um) moved the offset to -0.085 mV and took 3.03 us at ss_rc, 85 C. XM7 stays one whole tail unit. A four-finger pair saved 2 fF on D2 for 13% more area and was reverted.
 
@@ -204,3 +204,16 @@ The spec check took 210 s and the two planted faults 43 s. The first build's tra
 The model, the logic bench and the flow added three costs, measured in the clean-clone run of .ci/run on commit 6f0a8d3 (8 CPUs). The transfer bench's block runs for the model take 7.2 to 7.9 s of analysis beside 123 to 131 s for the whole circuit. The flow bench took 78 s of wall time and the logic bench under 2 s. The whole run took 5.9 minutes and 38.3 minutes of CPU, with the seacdc spec check at 260 s and its four faults at 62 s. At about 19 minutes on 2 CPUs it stays inside the 30 minutes that CI aims at, although a run on 2 CPUs was not made.
 
 With the difference amplifier drawn and simulated from its extraction, a whole-circuit run costs about twice as much. In the clean-clone run of .ci/run on commit 8d9205b (8 CPUs), convert took 76 to 102 s of analysis a run (698 s over its eight runs, against 304 s before) and transfer 1670 s over its six runs, the longest 285 s. That run shared the machine with `make plots` at two jobs. The clean-clone run on commit 8048f6f, which changed only documents, had the machine to itself: the seacdc spec check took 389 s and its five faults 149 s, and the whole run 10.3 minutes and 60.0 minutes of CPU. Scaled by CPU time, a run on 2 CPUs would take about 30 minutes, at the 30 minutes that CI aims at and within the plan's 40. A run on 2 CPUs was not made.
+
+With every analog block drawn and simulated from its extraction, the clean-clone run of .ci/run on commit 5703d7b (8 CPUs, the machine to itself) passed in 17.6 minutes and 114.5 minutes of CPU. `make signoff` now runs the whole-circuit configuration on every core and the five block configurations one after another on two cores beside it, and the block configurations were done within its first 15 minutes. The seacdc spec check took 834 s and its five faults 205 s. Analysis CPU by bench in that run:
+
+| Bench | Runs | Analysis CPU, sum | Longest run |
+|---|---|---|---|
+| transfer (with its block runs) | 6 | 2832 s | 475 s |
+| convert | 11 | 1390 s | 136 s |
+| settling | 14 | 724 s | 59 s |
+| dac | 18 | 339 s | 22 s |
+| comparator | 6 | 298 s | 57 s |
+| noise | 6 | 271 s | 58 s |
+
+A whole-circuit run costs 1.7 to 1.9 times what it did with only the converter and the difference amplifier drawn. The DAC's extraction holds 2078 capacitors and 761 devices (96 of them the dummy ring), and convert now also runs at ss_rc, ff_rc and ss_low_rc for row vcmc_r0. Scaled by CPU time, a run on 2 CPUs would take about an hour, twice the 30 minutes that CI aims at. A run on 2 CPUs was not made.
