@@ -149,27 +149,8 @@ lassign [netlist::size $cvc XRST] width length
 set cell [place::mos sky130_fd_pr__nfet_01v8 $width $length]
 set y [place::row $cell VSS {{RST_G SENSE VCV}} 0 $y]
 
-# OUTPUT STAGE
-set y [place::fingered_row $opamp sky130_fd_pr__nfet_01v8 XM6 VSS {D2 VSS AOUT} $y]
-set y [place::fingered_row $opamp sky130_fd_pr__pfet_01v8 XM7 VDD {IB VDD AOUT} $y]
-
-# BIAS MIRROR
-set y [place::fingered_row $opamp sky130_fd_pr__pfet_01v8 XMB VDD {IB VDD IB} $y]
-set y [place::fingered_row $opamp sky130_fd_pr__pfet_01v8 XMT VDD {IB VDD TAIL} $y]
-
-# MIRROR LOAD
-# Two fingers each, common centroid across two rows, a dummy at each end
-set mirror_units {
-    A {D1 VSS D1}
-    B {D1 VSS D2}
-    D {VSS VSS VSS}
-}
-set y [place::matched_rows $opamp sky130_fd_pr__nfet_01v8 XM3 XM4 2 $mirror_units {DABD DBAD} VSS $y]
-
-# NULLING RESISTOR
-lassign [netlist::size $opamp XRZ] width length
-set cell [place::resistor $width $length]
-set y [place::row $cell VSS {{Z D2}} 0 $y]
+# OP-AMP ROWS
+set y [place::opamp_rows $opamp "" $y]
 
 # SPINES
 set ports {SENSE EXC VCV AOUT VCM VREF PHI1 PHI1D PHI2 IB VDD VSS}

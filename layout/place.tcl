@@ -391,6 +391,31 @@ proc place::fingered_row {devices model name body terminals y} {
     return [row $cell $body [lrepeat $fingers $terminals] 0 $y]
 }
 
+# OP-AMP ROWS
+# The rows of cells/opamp.spice below its input pair, as the cvc and sca draw them.
+# Inner nets of the op-amp take the given prefix (XA_ in the sca).
+proc place::opamp_rows {opamp prefix y} {
+    set d1 ${prefix}D1
+    set d2 ${prefix}D2
+    set tail ${prefix}TAIL
+
+    # output stage
+    set y [fingered_row $opamp sky130_fd_pr__nfet_01v8 XM6 VSS [list $d2 VSS AOUT] $y]
+    set y [fingered_row $opamp sky130_fd_pr__pfet_01v8 XM7 VDD {IB VDD AOUT} $y]
+
+    # bias mirror
+    set y [fingered_row $opamp sky130_fd_pr__pfet_01v8 XMB VDD {IB VDD IB} $y]
+    set y [fingered_row $opamp sky130_fd_pr__pfet_01v8 XMT VDD [list IB VDD $tail] $y]
+
+    # Mirror load in two fingers each, common centroid across two rows, a dummy at each end
+    set units [list A [list $d1 VSS $d1] B [list $d1 VSS $d2] D {VSS VSS VSS}]
+    set y [matched_rows $opamp sky130_fd_pr__nfet_01v8 XM3 XM4 2 $units {DABD DBAD} VSS $y]
+
+    # nulling resistor
+    lassign [netlist::size $opamp XRZ] width length
+    return [row [resistor $width $length] VSS [list [list ${prefix}Z $d2]] 0 $y]
+}
+
 # SPINES
 # One vertical met4 spine a net, right of the rows. Returns the right edge.
 proc place::spines {nets} {

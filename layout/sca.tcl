@@ -225,27 +225,8 @@ set pair_units {
 }
 set y [place::matched_rows $opamp sky130_fd_pr__pfet_01v8 XM1 XM2 8 $pair_units {DABBAABBAD DBAABBAABD} XA_TAIL $y]
 
-# OUTPUT STAGE
-set y [place::fingered_row $opamp sky130_fd_pr__nfet_01v8 XM6 VSS {XA_D2 VSS AOUT} $y]
-set y [place::fingered_row $opamp sky130_fd_pr__pfet_01v8 XM7 VDD {IB VDD AOUT} $y]
-
-# BIAS MIRROR
-set y [place::fingered_row $opamp sky130_fd_pr__pfet_01v8 XMB VDD {IB VDD IB} $y]
-set y [place::fingered_row $opamp sky130_fd_pr__pfet_01v8 XMT VDD {IB VDD XA_TAIL} $y]
-
-# MIRROR LOAD
-# Two fingers each, common centroid across two rows, a dummy at each end
-set mirror_units {
-    A {XA_D1 VSS XA_D1}
-    B {XA_D1 VSS XA_D2}
-    D {VSS VSS VSS}
-}
-set y [place::matched_rows $opamp sky130_fd_pr__nfet_01v8 XM3 XM4 2 $mirror_units {DABD DBAD} VSS $y]
-
-# NULLING RESISTOR
-lassign [netlist::size $opamp XRZ] width length
-set cell [place::resistor $width $length]
-set y [place::row $cell VSS {{XA_Z XA_D2}} 0 $y]
+# OP-AMP ROWS
+set y [place::opamp_rows $opamp XA_ $y]
 
 # AUTOZERO SWITCH
 # Last row, at its right end beside the spines. Drawn at the left, its SUM and VX
