@@ -103,7 +103,6 @@ proc place::cap_array {devices x0 y0} {
     return [expr {$sense_bus + 1.0}]
 }
 
-
 set cvc [netlist::read [file join $root cells cvc.spice]]
 set opamp [netlist::read [file join $root cells opamp.spice]]
 

@@ -163,7 +163,6 @@ proc place::interleaved_array {devices top_net first second x0 y0} {
     return [expr {$top_bus + 1.0}]
 }
 
-
 set sca [netlist::read [file join $root cells sca.spice]]
 set opamp [netlist::read [file join $root cells opamp.spice]]
 
