@@ -38,7 +38,7 @@ file mkdir $folder
 
 set list [file join $folder pressures.txt]
 set channel [open $list w]
-for {set step 98000} {$step <= 132000} {incr step} {
+for {set step 97000} {$step <= 133000} {incr step} {
     puts $channel [format %.3f [expr {$step / 1000.0}]]
 }
 close $channel
@@ -79,8 +79,8 @@ foreach {label name} $labels {
     # LINEARITY
     if {[catch {
         set points [seacdc::records::read_sweep [read_text $log]]
-        if {[llength $points] != 34001} {
-            error "[llength $points] codes for 34001 pressures"
+        if {[llength $points] != 36001} {
+            error "[llength $points] codes for 36001 pressures"
         }
         lassign [seacdc::records::linearity $points] rows missing
     } message]} {

@@ -121,7 +121,7 @@ make test     # build, tcltest cases, then signoff run on each configuration in 
 |---|---|
 | logic | the logic bench and reset test (bench logic) |
 | flow | ctrl through the OpenROAD flow (bench flow) |
-| records | the model over every code of 98 to 132 kPa at CORNER, with the nominal DAC and each mismatch sample's array, with DNL and INL, in build/records |
+| records | the model over every pressure of 97 to 133 kPa at CORNER, with the nominal DAC and each mismatch sample's array, with DNL and INL, in build/records |
 | plots | the datasheet's plots in doc/, from runs made by the target |
 | review-phi1d | the PHI1D switch-width case of the design review |
 | review-draw | the DAC capacitances of mismatch sample 1 against a deck of the same netlist and seed (after records) |

@@ -167,18 +167,18 @@ Seven planted faults, each a patch that signoff applies to a copy, are caught:
 
 ![Transfer at tt](transfer.png)
 
-The transfer bench converts 100 to 130 kPa in 3 kPa steps, one pressure a frame in one run of the whole circuit. At tt the eleven codes are 15, 38, 60, 83, 105, 128, 150, 173, 196, 218 and 241, and the model gives the same eleven. The dashed line is round(256 (Cs - Cref)/Cf) with the nominal capacitors. The plot is from `make plots` on commit 8d9205b (extracted converter and difference amplifier, and the model, at tt).
+The transfer bench converts 100 to 130 kPa in 3 kPa steps, one pressure a frame in one run of the whole circuit. At tt the eleven codes are 15, 38, 60, 83, 105, 128, 150, 173, 196, 218 and 241, and the model gives the same eleven. The dashed line is round(256 (Cs - Cref)/Cf) with the nominal capacitors. The plot is from the steps of `make plots`, with the transfer runs made on commit 94ee0e0 (every analog block extracted, and the model, at tt).
 
 ![DNL and INL from the model at tt](linearity.png)
 
-The model converts every pressure from 98 to 132 kPa in 1 Pa steps (34,001 frames, `make records CORNER=C` or `make plots`), which finds each code edge to within 0.0075 LSB. It does so once with the nominal DAC and once with the array of each of the three mismatch samples of the transfer bench. Each whole-circuit run prints the capacitance of every DAC unit, and the record takes that sample's group weights from its own run, because ngspice draws mismatch in netlist order and another deck on the same seed draws another array. model/records.tcl fails when the weights that a model uses differ from its run's capacitances by more than 1e-7. From `make plots` on commit 8d9205b (model at tt, parameters and arrays from the transfer runs):
+The model converts every pressure from 97 to 133 kPa in 1 Pa steps (36,001 frames, `make records CORNER=C` or `make plots`), which finds each code edge to within 0.0075 LSB. It does so once with the nominal DAC and once with the array of each of the three mismatch samples of the transfer bench. Each whole-circuit run prints the capacitance of every DAC unit, and the record takes that sample's group weights from its own run, because ngspice draws mismatch in netlist order and another deck on the same seed draws another array. The DAC's units are found by the nets of their plates, so the drawn DAC's extraction, whose devices signoff renumbers, gives its groups as the schematic does. model/records.tcl fails when the weights that a model uses differ from its run's capacitances by more than 1e-7. From the steps of `make plots`, the record run on the transfer runs of commit 94ee0e0 with the range of 97 to 133 kPa (model at tt, parameters and arrays from the transfer runs, every analog block extracted):
 
 | Array | Largest DNL, LSB | Largest INL, LSB | Missing codes |
 |---|---|---|---|
-| nominal | 0.007 | 0.005 | 0 |
-| sample 1 | 0.008 | 0.009 | 0 |
-| sample 2 | 0.053 | 0.037 | 0 |
-| sample 3 | 0.045 | 0.041 | 0 |
+| nominal | 0.007 | 0.006 | 0 |
+| sample 1 | 0.061 | 0.048 | 0 |
+| sample 2 | 0.029 | 0.032 | 0 |
+| sample 3 | 0.054 | 0.035 | 0 |
 
 The models that signoff simulates (the kit's combined models) give MIM mismatch as 0.47%/sqrt(um2), so a 2 x 2 um unit varies by about 0.22% and the step at the MSB transition, 128 units against the other 127, by about 0.035 LSB (1 sigma). The kit's older ngspice model files state 2.8%/sqrt(um2), six times more, which would make a unit vary by 1.3% and the MSB step by about 0.21 LSB (1 sigma). Both are computed from the unit's area, not simulated. The record holds no capacitor voltage coefficient, op-amp gain compression or mismatch outside the DAC, so it shows the quantiser, the half unit, the offsets and the array. The 0.6 to 0.8 LSB of the transfer rows is the INL of eleven rounded codes against the line through the first and last, which includes their quantisation.
 
@@ -202,17 +202,17 @@ The VX to SUM term follows VX - VCM, so it falls to about 0.05 LSB at 130 kPa an
 
 ![Input-referred noise densities at ff](noise.png)
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figure is an estimate from .noise and sampled kT/C. The noise bench holds each part of the chain at its operating point in one deck, integrates each output spectrum with the weight that the sampling gives it, and refers the result to the sensor through the converter's measured sensitivity (0.481 mV/fF at ff, noise bench of the CI run above). The plot shows the densities of the four largest terms at ff, the worst corner. The double-sampling weight 4 sin^2(pi f T), T = 34 us, is drawn at its mean above 1/(4T), where the .noise grid cannot follow it.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figure is an estimate from .noise and sampled kT/C. The noise bench holds each part of the chain at its operating point in one deck, integrates each output spectrum with the weight that the sampling gives it, and refers the result to the sensor through the converter's measured sensitivity (0.481 mV/fF at ff, noise bench of `make plots`, every block extracted). The plot shows the densities of the four largest terms at ff, the worst corner. The double-sampling weight 4 sin^2(pi f T), T = 34 us, is drawn at its mean above 1/(4T), where the .noise grid cannot follow it.
 
 | Term at ff, 85 C | fF rms |
 |---|---|
 | Converter op-amp, after double sampling | 0.454 |
-| VCM divider, times the transfer noise gain of 14.3 | 0.203 |
-| Difference amplifier, autozero and amplify | 0.535 |
-| DAC sampling, kT/C | 0.134 |
-| Comparator | 0.088 |
-| VCMC, two samples | 0.130 |
-| Total, root sum of squares | 0.759 |
+| VCM divider, times the transfer noise gain of 14.3 | 0.198 |
+| Difference amplifier, autozero and amplify | 0.526 |
+| DAC sampling, kT/C | 0.128 |
+| Comparator | 0.113 |
+| VCMC, two samples | 0.127 |
+| Total, root sum of squares | 0.753 |
 
 ## Drawn blocks
 
@@ -391,10 +391,12 @@ RST_N has no synchroniser, so it must be released while CLK is low, within 1 us 
 | Figures | Run |
 |---|---|
 | Performance tables, faults | `signoff run signoff/seacdc.toml` (CI), build/signoff/seacdc |
-| Drawn converter, DRC, LVS, cvc_settling | `signoff run signoff/cvc.toml` (CI), build/signoff/cvc |
-| Drawn difference amplifier, DRC, LVS, sca_pm | `signoff run signoff/sca.toml` (CI), build/signoff/sca |
-| Both extractions of each drawn block | Magic with the kit's technology file and with the screened copy, through the procedures of layout/screened.tcl, on build/layout/cvc.gds and sca.gds of commit 8d9205b (`signoff extract` gives the same netlist for sca) |
-| Plots, records at tt with the mismatch samples | `make plots` |
+| Each drawn block, DRC, LVS and its row | `signoff run signoff/BLOCK.toml` (CI) for cvc, sca, dac, comparator and bias, build/signoff/BLOCK |
+| Both extractions of the converter and the difference amplifier | Magic with the kit's technology file and with the screened copy, through the procedures of layout/screened.tcl, on build/layout/cvc.gds and sca.gds of commit 8d9205b (`signoff extract` gives the same netlist for sca) |
+| Screened extraction of the bias, for its MIM excess | layout/screened.tcl on build/layout/bias.gds of commit 5eebd71, outside CI |
+| The DAC's MIM excess | signoff's extraction of build/layout/dac.gds on commit 48903a5 against the device model of its units |
+| Transistors' unrounded codes at ss and ff (R41) | `signoff sim signoff/seacdc.toml transfer --corner ss` and `--corner ff` on commit a9ad22c |
+| Plots, records at tt with the mismatch samples | the steps of `make plots`: its transfer runs on commit 94ee0e0, then the record, the noise run at ff and the plots after the record's range was widened |
 | Records at ss and ff | `make records CORNER=C`, not run for this build |
 | Weakest level of the difference amplifier's output switch (R27) | `signoff sim signoff/sca.toml sca_switch --corner ss`, outside CI |
 | Crossings of the specification's ranges | `make crossings`, doc/design_notes.md |

@@ -148,6 +148,9 @@ place::finish runs each track from the left end of its row to the net's spine, s
 ### Planted DAC fault too weak
 The fault that the review suggested, a metal4 top-plate feed over the MSB group's bus, added only 0.25 unit (0.21 LSB) along the 70 um MSB collector of this array and would pass row dac_inl. The planted fault is the dummy ring tied to the MSB bottom plate instead of VSS, a slip in one tie. LVS drops the ring as shorted dummies and passes, and dac_inl reads 0.82 to 1.19 LSB.
 
+### Model record too narrow for the mismatch samples
+With every block drawn, `make plots` stopped at mismatch sample 2 of the record at tt: the model read code 1 at 98 kPa, so the sweep began above the transition to code 1 and the record could not place it. That sample's offset is about 1 LSB (row offset_mismatch reads up to 1.1 LSB). The sweep now runs from 97 to 133 kPa, about 7 LSB beyond full scale on each side, in 36,001 frames.
+
 ### Start-up glitch in the first drawn bias
 On the first drawn bias, t_start read 21.0 us at ss on the extraction. X's track ran beside the RST_N track of the reset inverter's row and its spine beside FAST's, which coupled about 1.6 and 1.0 fF into X. At release the kick reached VN through XMS2's gate and moved the reference current by 2.1%, outside the 2% band. The start-up rows now sit above the switches, and the RST_N and FAST spines come first with VSS beside them, so the kick moves the current by 0.37% and t_start reads 8.70 us at worst.
 
@@ -159,20 +162,23 @@ The start-up bench read the branch current through `@m.xbias.xms3...[id]`, and s
 - When detailed routing is clean, 5_route_drc.rpt is empty, so an empty file cannot tell a clean route from a missing one. The bench counts the DRC markers stored in 6_final.odb and fails when the marker list is absent.
 
 ## Crossings
-We ran the shortest bench of each block once, outside CI, at the crossings of the specification's ranges: ss devices at 1.98 V and 0 C (ss_high_vdd), ff devices at 1.62 V and 85 C (ff_low_vdd), ss devices with low resistors and MIM (ss_low_rc) and ff devices with high (ff_high_rc). `make crossings` runs them from crossings/seacdc.toml, which includes signoff/seacdc.toml and adds the corners that it lacks, and leaves build/crossings.txt. The run below is on commit dc5db40, with the converter extracted.
+We ran the shortest bench of each block once, outside CI, at the crossings of the specification's ranges: ss devices at 1.98 V and 0 C (ss_high_vdd), ff devices at 1.62 V and 85 C (ff_low_vdd), ss devices with low resistors and MIM (ss_low_rc) and ff devices with high (ff_high_rc). `make crossings` runs them from crossings/seacdc.toml, which includes signoff/seacdc.toml and adds the corners that it lacks, and leaves build/crossings.txt. The run below is on commit 94ee0e0, with every analog block extracted.
 
 | Row | Limit | ss_high_vdd | ff_low_vdd | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
-| startup | at most 20 us | 8.95 | 8.82 | 9.03 | 8.73 |
-| startup_vcm | at most 60 uV | 16.0 | 13.2 | 8.8 | 16.3 |
-| pm_cvc | at least 55 deg | 78.1 | 74.4 | 72.7 | 79.5 |
-| pm_sca | at least 55 deg | 93.9 | 91.8 | 87.9 | 96.1 |
-| comparator_resolve | at most 3 us | 1.06 | 1.00 | 1.05 | 1.02 |
-| comparator_offset | at most 0.88 mV | 0.009 | 0.023 | 0.021 | 0.007 |
-| settling, 130 kPa | at most 0.9 mV | 0.045 | 0.047 | 272, missed | 0.038 |
-| settling, 103 kPa | at most 0.9 mV | 0.028 | 0.020 | 0.019 | 254, missed |
-| sense_dip | at least 0 V | 0.107 | 0.160 | 0.118 | 0.201 |
-| dac_half_unit | 0.47 to 0.53 | 0.498 | 0.501 | 0.489 | 0.508 |
+| startup | at most 20 us | 8.66 | 8.57 | 8.85 | 8.38 |
+| startup_vcm | at most 60 uV | 8.0 | 7.6 | 4.3 | 10.7 |
+| pm_cvc | at least 55 deg | 77.3 | 73.5 | 71.9 | 78.7 |
+| pm_sca | at least 55 deg | 92.1 | 90.1 | 86.0 | 94.5 |
+| comparator_resolve, 0 and 85 C | at most 3 us | 1.42 | 1.40 | 1.18 | 1.64 |
+| comparator_offset, 0 and 85 C | at most 0.88 mV | 0.012 | 0.033 | 0.090 | 0.007 |
+| settling, 130 kPa | at most 0.9 mV | 0.055 | 0.067 | 306, missed | 0.051 |
+| settling, 103 kPa | at most 0.9 mV | 0.030 | 0.039 | 0.022 | 273, missed |
+| sense_dip | at least 0 V | 0.108 | 0.160 | 0.117 | 0.202 |
+| dac_half_unit | 0.47 to 0.53 | 0.499 | 0.500 | 0.482 | 0.512 |
+| top_min | at least -0.1 V | 0.028 | 0.031 | 0.032 | 0.029 |
+
+The comparator's fine trial (comparator_fine) is a row of signoff/comparator.toml, which the crossings do not include, so it was not run there.
 
 Every block works at every crossing. The two misses are the converter outside its code range, not a block failing. Low MIM shrinks Cref and Cf while the sensor stays the same, so at ss_low_rc the gain rises by about 14%, code zero moves to about 74 kPa and the range ends near 103 kPa, and 130 kPa drives VCV into VDD. High MIM moves code zero to about 123 kPa, so 103 kPa lies below the range at ff_high_rc. The chip applies no trim, and the span rows report this shift. We keep the low-MIM case as row settling_low_mim (103 kPa at ss_low_rc, 0 and 85 C), and ss_low_rc is a corner of signoff/seacdc.toml, so the rows without their own corners run there too.
 
