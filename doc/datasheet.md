@@ -338,26 +338,28 @@ model/seacdc_model.sv is a SystemVerilog real-number model of everything between
 - The difference amplifier holds its summing node's charge when AZ opens, so VX = VREF - (Ca/Cb)(V2 - V1) with its own finite gain, offset and autozero injection.
 - The DAC holds VX at r0, and its top plate moves by the charge of the trial over all the units on it, with the half unit and the top plate's parasitic. The comparator trips at VCMC plus its offset.
 
-Its parameters are read as plusargs. With none it is the ideal converter, round(256 (Cs - Cref)/Cf). The transfer bench derives every parameter at its corner from two short block runs through the netlist that signoff gives it, with the converter extracted: one of DC operating points and a 100 kHz point (op-amp gains as the slope between two held levels, the comparator's trip, Cf, Cref, Ca and Cb from copies of the devices with their wiring), and one transient frame of converter, difference amplifier, DAC and comparator at 130 kPa with the phases from sources (offsets, injections, bandwidth, the half unit and the top plate's parasitic). It then runs ctrl and the model on the same eleven pressures. The block runs take 8 to 11 s of analysis a corner.
+Its parameters are read as plusargs. With none it is the ideal converter, round(256 (Cs - Cref)/Cf). The transfer bench derives every parameter at its corner from two short block runs through the netlist that signoff gives it, with the converter extracted: one of DC operating points and a 100 kHz point (op-amp gains as the slope between two held levels, the comparator's trip, Cf, Cref, Ca and Cb from copies of the devices with their wiring), and one transient frame of converter, difference amplifier, DAC and comparator at 130 kPa with the phases from sources (offsets, injections, bandwidth, the half unit and the top plate's parasitic). It then runs ctrl and the model on the same eleven pressures. The block runs take 23 to 31 s of analysis a corner with every block extracted.
+
+From the transfer bench of the clean-clone run on commit 5703d7b, every analog block extracted:
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
 | Cf, pF | 1.8715 | 1.8715 | 1.8715 |
 | Cref, pF | 10.580 | 10.580 | 10.580 |
 | Virtual ground parasitics, pF | 2.213 | 2.213 | 2.213 |
-| Converter op-amp gain | 63,278 | 68,251 | 47,031 |
+| Converter op-amp gain | 63,278 | 68,251 | 47,028 |
 | Converter op-amp GBW, MHz | 1.023 | 1.025 | 1.012 |
 | Converter offset, mV | -0.54 | -0.44 | -0.87 |
 | Reset injection, fC | -0.85 | -0.73 | -0.99 |
 | Ca and Cb, pF | 2.0987, 4.1966 | 2.0987, 4.1966 | 2.0987, 4.1966 |
 | Summing-node parasitic, pF | 0.248 | 0.248 | 0.248 |
 | Difference-amplifier offset, mV | -0.54 | -0.44 | -0.87 |
-| Autozero injection, fC | 0.146 | 0.249 | -0.071 |
-| DAC half unit, units | 0.403 | 0.372 | 0.390 |
-| DAC top-plate parasitic, units | 7.75 | 9.86 | 6.81 |
-| Comparator offset, mV | 0.014 | 0.019 | 0.008 |
-| Model's converter step against the block run's, mV | 0.021 | 0.010 | -0.004 |
-| model_diff_lsb | 0 | 1 | 1 |
+| Autozero injection, fC | 0.103 | 0.248 | -0.029 |
+| DAC half unit, units | 0.442 | 0.443 | 0.441 |
+| DAC top-plate parasitic, units | 8.04 | 7.98 | 8.30 |
+| Comparator offset, mV | 0.017 | 0.027 | 0.003 |
+| Model's converter step against the block run's, mV | 0.024 | 0.012 | -0.003 |
+| model_diff_lsb | 0 | 0 | 0 |
 
 The transfer bench prints, beside each code, the model's held sample as a code before rounding (model_value) and the same for the transistors (value). The latter comes from the top plate against VCMC 50 ns before the SAR takes the LSB, when the trial holds the code with bit 0 set, converted with the model's DAC weights and trip point. Where the two codes differ, both values lie within 0.15 LSB of a rounding edge. In `signoff sim signoff/seacdc.toml transfer --corner ss` and `--corner ff` on commit a9ad22c (converter and difference amplifier extracted, DAC, comparator and bias on their schematics):
 
