@@ -222,4 +222,4 @@ With every analog block drawn and simulated from its extraction, the clean-clone
 | comparator | 6 | 298 s | 57 s |
 | noise | 6 | 271 s | 58 s |
 
-A whole-circuit run costs 1.7 to 1.9 times what it did with only the converter and the difference amplifier drawn. The DAC's extraction holds 2078 capacitors and 761 devices (96 of them the dummy ring), and convert now also runs at ss_rc, ff_rc and ss_low_rc for row vcmc_r0. Scaled by CPU time, a run on 2 CPUs would take about an hour, twice the 30 minutes that CI aims at. A run on 2 CPUs was not made.
+A whole-circuit run costs 1.7 to 1.9 times what it did with only the converter and the difference amplifier drawn. The DAC's extraction holds 2078 capacitors and 761 devices (96 of them the dummy ring), and convert now also runs at ss_rc, ff_rc and ss_low_rc for row vcmc_r0. Scaled by CPU time, a run on 2 CPUs would take about an hour, twice the 30 minutes that CI aims at. A run on 2 CPUs was not made. The clean-clone run on commit 9afb162, whose netlists are the same, took 22.5 minutes and 149.6 minutes of CPU, with ngspice's analysis time about 30% longer on every bench (transfer 3968 s against 2832 s). The same decks on another run of the same machine differ that much, so the margin to 30 minutes on 8 CPUs is about a quarter. Figures of the two runs agree except for settling, which moves by up to 0.001 mV between them.
